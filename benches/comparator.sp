@@ -1,0 +1,129 @@
+STEDRA comparator with retiming, DAC and level shifter loads
+.param tedge=1n
+
+* SUPPLIES AND REFERENCES
+* Separate AVDD sources split the comparator current from the DAC drivers and level shifter.
+vavdd avdd 0 {vdd}
+vavdd_dac avdd_dac 0 {vdd}
+vavdd_ls avdd_ls 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp vrefp 0 0.85
+vrefn vrefn 0 0.25
+vsum sum 0 0.55
+
+* INPUTS
+* Integrator output model: 10 kOhm and 300 fF per side. The difference alternates sign every clock,
+* 1 mV for cycles 1 to 4 and 100 mV for cycles 5 and 6, and changes in the middle of each reset phase.
+vinp inp_src 0 pwl(0 0.5505 150n 0.5505 151n 0.5495 250n 0.5495 251n 0.5505 350n 0.5505 351n 0.5495
++ 450n 0.5495 451n 0.60 550n 0.60 551n 0.50 650n 0.50 651n 0.55)
+vinn inn_src 0 pwl(0 0.5495 150n 0.5495 151n 0.5505 250n 0.5505 251n 0.5495 350n 0.5495 351n 0.5505
++ 450n 0.5505 451n 0.50 550n 0.50 551n 0.60 650n 0.60 651n 0.55)
+rinp inp_src inp 10k
+rinn inn_src inn 10k
+cinp inp 0 300f
+cinn inn 0 300f
+
+* CLOCK AND ENABLE
+* CMP_EN falls after cycle 6 while CLK keeps running, so the end of the run is power-down.
+vclk clk_src 0 pulse(0 {dvdd} 100n {tedge} {tedge} {50n-tedge} 100n)
+vcmp_en en_src 0 pulse(0 {dvdd} 50n {tedge} {tedge} 600n 2u)
+vcmp_en_n en_n_src 0 pulse({dvdd} 0 50n {tedge} {tedge} 600n 2u)
+rclk clk_src clk 100
+rcmp_en en_src cmp_en 100
+rcmp_en_n en_n_src cmp_en_n 100
+
+* DEVICE UNDER TEST
+xcmp inp inn clk cmp_en d d_n avdd 0 comparator
+
+* NEXT STAGES
+xdac d d_n cmp_en cmp_en_n vrefp vrefn o1p o1n o2p o2n avdd_dac 0 dac
+xrd1p o1p sum 0 sky130_fd_pr__res_high_po w=1 l=615
+xrd1n o1n sum 0 sky130_fd_pr__res_high_po w=1 l=615
+xrd2p o2p sum 0 sky130_fd_pr__res_high_po w=0.35 l=2100
+xrd2n o2n sum 0 sky130_fd_pr__res_high_po w=0.35 l=2100
+xlevel d dout avdd_ls dvdd 0 level_up
+cdout dout 0 2f $ flip-flop D input
+
+.control
+set num_threads=1
+option reltol=1e-4 abstol=1e-13
+save clk inp inn d dout dvdd o1p xcmp.clock xcmp.q xcmp.strobe i(vavdd) i(vavdd_dac) i(vavdd_ls) i(vdvdd) avdd
+tran 10p 1.2u 0 0.2n
+let vhalf = v(avdd)[0] / 2
+let dhalf = v(dvdd)[0] / 2
+
+* DECISION TIME AT 1 MV
+meas tran tc3 when v(xcmp.clock)=$&vhalf rise=1 td=290n
+meas tran tq3 when v(xcmp.q)=$&vhalf rise=1 td=290n
+meas tran tc4 when v(xcmp.clock)=$&vhalf rise=1 td=390n
+meas tran tq4 when v(xcmp.q)=$&vhalf fall=1 td=390n
+let decision_rise_ns = (tq3 - tc3) * 1e9
+let decision_fall_ns = (tq4 - tc4) * 1e9
+let decision_ns = max(decision_rise_ns, decision_fall_ns)
+echo "decision_rise_ns = $&decision_rise_ns"
+echo "decision_fall_ns = $&decision_fall_ns"
+echo "decision_ns = $&decision_ns"
+
+* RETIMED EDGE
+meas tran td3 when v(d)=$&vhalf rise=1 td=290n
+meas tran td4 when v(d)=$&vhalf fall=1 td=390n
+meas tran tc5 when v(xcmp.clock)=$&vhalf rise=1 td=490n
+meas tran td5 when v(d)=$&vhalf rise=1 td=490n
+meas tran tc6 when v(xcmp.clock)=$&vhalf rise=1 td=590n
+meas tran td6 when v(d)=$&vhalf fall=1 td=590n
+let retime_ns = max(td3 - tc3, td4 - tc4) * 1e9
+let retime_large_ns = max(td5 - tc5, td6 - tc6) * 1e9
+let retime_spread_ps = (retime_ns - retime_large_ns) * 1e3
+echo "retime_ns = $&retime_ns"
+echo "retime_large_ns = $&retime_large_ns"
+echo "retime_spread_ps = $&retime_spread_ps"
+
+* LOOP DELAY, CLK PIN TO DAC1 OUTPUT
+meas tran tk3 when v(clk)=$&dhalf rise=1 td=290n
+meas tran to3 when v(o1p)=0.55 fall=1 td=290n
+meas tran tk4 when v(clk)=$&dhalf rise=1 td=390n
+meas tran to4 when v(o1p)=0.55 rise=1 td=390n
+let loop_delay_ns = max(to3 - tk3, to4 - tk4) * 1e9
+echo "loop_delay_ns = $&loop_delay_ns"
+
+* LEVEL SHIFTER
+meas tran ty3 when v(dout)=$&dhalf rise=1 td=290n
+meas tran ty4 when v(dout)=$&dhalf fall=1 td=390n
+let shift_ns = max(ty3 - td3, ty4 - td4) * 1e9
+meas tran dout_high find v(dout) at=380n
+meas tran dout_low find v(dout) at=480n
+echo "shift_ns = $&shift_ns"
+echo "dout_high_v = $&dout_high"
+echo "dout_low_v = $&dout_low"
+
+* KICKBACK ON THE INPUT
+meas tran kick_max max v(inp) from=300n to=340n
+meas tran kick_min min v(inp) from=300n to=340n
+let kickback_mv = (kick_max - kick_min) * 1e3
+echo "kickback_mv = $&kickback_mv"
+
+* ACTIVE CURRENT, FOUR CLOCKS AT 1 MV
+meas tran icmp avg i(vavdd) from=100n to=500n
+meas tran idac avg i(vavdd_dac) from=100n to=500n
+meas tran ils avg i(vavdd_ls) from=100n to=500n
+meas tran idv avg i(vdvdd) from=100n to=500n
+let iavdd_ua = -icmp * 1e6
+let iavdd_dac_ua = -idac * 1e6
+let iavdd_ls_ua = -ils * 1e6
+let idvdd_ls_ua = -idv * 1e6
+echo "iavdd_ua = $&iavdd_ua"
+echo "iavdd_dac_ua = $&iavdd_dac_ua"
+echo "iavdd_ls_ua = $&iavdd_ls_ua"
+echo "idvdd_ls_ua = $&idvdd_ls_ua"
+
+* POWER-DOWN CURRENT, CLK RUNNING
+* Averaged over whole clock periods so that the CLK feedthrough cancels.
+meas tran pcmp avg i(vavdd) from=900n to=1.2u
+meas tran pdac avg i(vavdd_dac) from=900n to=1.2u
+meas tran pls avg i(vavdd_ls) from=900n to=1.2u
+let ipd_na = -(pcmp + pdac + pls) * 1e9
+let ipd_cmp_na = -pcmp * 1e9
+echo "ipd_na = $&ipd_na"
+echo "ipd_cmp_na = $&ipd_cmp_na"
+.endc
+.end

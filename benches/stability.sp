@@ -1,0 +1,75 @@
+* STEDRA integrator loops in place, double injection
+.include benches/fixtures.spice
+.include circuits/integrator.spice
+
+* SUPPLIES AND REFERENCES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrail rail 0 1.8
+xibias ibias rail 0 bench_ibias
+vvcm vcm_src 0 0.55
+rvcm vcm_src vcm 1k
+von on 0 {dvdd}
+voff off 0 0
+
+* BIAS AND INTEGRATORS, RUNNING
+xbias ibias vbp vbn vcm on off avdd 0 cvb_bias
+xint1 inp inn s1p s1n g1p g1n x1p x1n d1p d1n vbp vbn vcm off off avdd 0 integrator
++ rin_l=200.05 rdac_l=200.05 cint_w=56.1
+xint2 x1p x1n s2p s2n g2p g2n x2p x2n d2p d2n vbp vbn vcm off off avdd 0 integrator
++ rin_l=300.58 rdac_l=2109.8 cint_w=18.3
+
+* COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, HELD IN RESET
+xcmp x2p x2n off off d d_n avdd 0 comparator
+
+* INPUT AND DAC NODES AT MID-SCALE
+* The DAC nodes see the switch resistance of each DAC.
+vmid mid 0 0.55
+xsrcp inp mid bench_source
+xsrcn inn mid bench_source
+rd1p mid d1p 100
+rd1n mid d1n 100
+rd2p mid d2p 1k
+rd2n mid d2n 1k
+
+* LOOP BREAKS
+* A series source and a shunt current source between each summing node and its OTA input.
+* The inductors close each loop at DC only, so the operating point is the converting one.
+vz1p g1p s1p dc 0 ac 0
+vz1n g1n s1n dc 0 ac 0
+iz1p 0 s1p dc 0 ac 0
+iz1n 0 s1n dc 0 ac 0
+vz2p g2p s2p dc 0 ac 0
+vz2n g2n s2n dc 0 ac 0
+iz2p 0 s2p dc 0 ac 0
+iz2n 0 s2n dc 0 ac 0
+ldc1p x1n s1p 1g
+ldc1n x1p s1n 1g
+ldc2p x2n s2p 1g
+ldc2n x2p s2n 1g
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach stage 1 2
+  * The N side is driven at 180 degrees for the differential loop and at 0 for the common mode
+  foreach phase 180 0
+    alter @vz{$stage}p[acmag]=1
+    alter @vz{$stage}n[acmag]=1
+    alter @vz{$stage}n[acphase]=$phase
+    ac dec 20 100 1g
+    wrdata stability_{$stage}_{$phase}_v.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
+    alter @vz{$stage}p[acmag]=0
+    alter @vz{$stage}n[acmag]=0
+    alter @iz{$stage}p[acmag]=1
+    alter @iz{$stage}n[acmag]=1
+    alter @iz{$stage}n[acphase]=$phase
+    ac dec 20 100 1g
+    wrdata stability_{$stage}_{$phase}_i.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
+    alter @iz{$stage}p[acmag]=0
+    alter @iz{$stage}n[acmag]=0
+  end
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+.subckt stedra inp inn vrefp vrefn vcm ibias clk pd dout ready avdd dvdd vss
+
+* BIAS
+xbias ibias vbp vbn vcm bias_en bias_en_n avdd vss cvb_bias
+
+* INTEGRATORS
+* a1 = T/(R1 C1) = 0.08 with 200 kohm and 6.3 pF
+xint1 inp inn s1p s1n s1p s1n x1p x1n d1p d1n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
++ rin_l=200.05 rdac_l=200.05 cint_w=56.1
+* a2 = 0.5 with 300 kohm and 0.67 pF, b2 = 0.072 with 2.1 Mohm, r = b2/(a1 a2) = 1.8
+xint2 x1p x1n s2p s2n s2p s2n x2p x2n d2p d2n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
++ rin_l=300.58 rdac_l=2109.8 cint_w=18.3
+
+* QUANTIZER AND FEEDBACK
+xcmp x2p x2n clk cmp_en d d_n avdd vss comparator
+* d high puts VREFN on d1p and d2p, which feed the P summing nodes
+xdac d d_n cmp_en cmp_en_n vrefp vrefn d1p d1n d2p d2n avdd vss dac
+xshift d dec avdd dvdd vss level_up
+
+* LOGIC
+xseq clk pd dec bias_en bias_en_n cm_en cm_en_n int_run int_run_n cmp_en cmp_en_n ready dout dvdd vss
++ sequencer
+
+* WIRE ESTIMATES
+cwx1p x1p vss 30f
+cwx1n x1n vss 30f
+cwx2p x2p vss 20f
+cwx2n x2n vss 20f
+cwd1p d1p vss 15f
+cwd1n d1n vss 15f
+cwd2p d2p vss 15f
+cwd2n d2n vss 15f
+cwvbp vbp vss 30f
+cwvbn vbn vss 30f
+cwcmen cm_en_n vss 40f
+cwrun int_run_n vss 40f
+cwcmp cmp_en vss 20f
+cwcmpn cmp_en_n vss 20f
+cwbias bias_en vss 10f
+cwbiasn bias_en_n vss 10f
+cwdec dec vss 10f
+.ends stedra

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it. The table keeps each
+fault that was shown, how the plan was fixed and which run or test now covers
+it. A second reading of the plan added the retiming case at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Quantization noise was booked 75 dB below a -6 dBFS sine, but a 1-bit
+       second-order loop at OSR 64 gives 69 to 70 dB, so the SNDR estimate
+       was about 68 dB and not 71 dB.
+     - serious
+     - SNDR budget rebuilt on 69 dB SQNR and 39 uV of thermal noise. The
+       72 dB stretch row stays printed as out of this loop's reach.
+     - ``sndr`` row of the loop model at every corner (not built yet, listed
+       in the pending file)
+   * - 2
+     - OTA1 drives R2 and must hold the mean of X1 at (R2/Rd2) u. With the
+       gain in place near 19 the +0.5 FS reading falls to 0.476 FS, and a
+       model using the unloaded gain would disagree with the transistors.
+     - serious
+     - a1 cut to 0.08 (C1 = 6.3 pF), R2 = 300 kOhm, OTA gain aimed at 40 dB
+       with at least 30 in place. The model is to drive each OTA's real load.
+     - ``conversion_tt`` and ``conversion`` rows, ``int1_gain_db`` and
+       ``int2_gain_db`` printed by the stability bench
+   * - 3
+     - At ff the RC product is 0.77 of nominal, so r falls from 1.5 to 1.16,
+       SQNR drops near 66 dB and X2 swings past the OTA's range.
+     - serious
+     - r centred at 1.8 (1.4 to 2.3 over corners), a2 scaled down so X2
+       stays small.
+     - ``int1_peak_v`` and ``int2_peak_v`` printed by the modulator bench at
+       every corner, model SNDR at ss and ff (pending)
+   * - 4
+     - Both DACs had one polarity, but DAC1 reaches the comparator through
+       two inversions and DAC2 through one, so one path fed back positively.
+     - serious
+     - Node rule: DOUT = 1 puts VREFN on S1P and S2P and VREFP on S1N and
+       S2N. The top level is wired by that rule.
+     - ``conversion_tt`` (a wrong sign rails the reading)
+   * - 5
+     - At ff and 70 C the OTA keeps its gain only within about +/-0.1 V a
+       side, while the first coefficients swung +/-0.23 V at -6 dBFS.
+     - serious
+     - Swing budget of +/-0.08 V a side at tt and +/-0.1 V at the RC
+       extremes, met through a1 and a2.
+     - integrator peaks from the modulator bench, ``conversion`` at ff
+   * - 6
+     - Triode CMFB devices gated by each output are saturated at a 0.55 V
+       common mode, so they rectify the swing and move the common mode by
+       14 to 35 mV.
+     - serious
+     - Common mode averaged through two matched res_high_po resistors onto
+       one triode device, against a reference device gated by VCM.
+     - ``wakeup`` row (10 mV window), CM phase margin rows
+   * - 7
+     - A NAND of CLK and CMP_EN inverts the comparator clock, so it decides
+       on the wrong edge and sits in evaluation while disabled.
+     - minor
+     - AND gate (NAND and inverter) on AVDD.
+     - comparator bench (``decision_ns`` after the CLK rising edge)
+   * - 8
+     - An always-on switch copy in the input path sees 0.15 to 0.45 V less
+       gate drive than the DAC switch and cannot match it.
+     - minor
+     - Copy removed. DAC switch resistance held below 0.1 % of Rd1.
+     - DAC bench (``ron1_ohm`` below 200 Ohm), ``conversion`` rows
+   * - 9
+     - Deep n-well perimeter leaks 0.12 pA/um at 70 C, more than the 20 nA
+       booked for two rings.
+     - minor
+     - Well line raised to 40 nA, margin 40 nA.
+     - ``pd_current`` row at ff
+   * - 10
+     - At ss the DVDD-gated reset switch has about 0.3 V of overdrive over
+       its body-biased threshold, not 1.25 V.
+     - minor
+     - Reset switches sized at ss.
+     - ``wakeup`` row at ss
+   * - 11
+     - The SR latch drove the DACs directly, so each DAC edge came when the
+       StrongARM finished. Its delay grows by 2.3 tau for each tenfold drop
+       of the input, which spreads the edges by about 0.2 ns rms at ss and
+       costs about 6 dB of SNDR, while a model with one delay per corner
+       does not see it.
+     - serious
+     - A flip-flop between the SR latch and both DAC drivers, clocked at a
+       fixed on-chip delay after CLK rises, beyond every normal decision
+       time. The model must carry that delay and retune r.
+     - comparator bench (``decision_ns`` against ``retime_ns`` at small and
+       large inputs), model row (pending)
