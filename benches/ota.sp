@@ -30,7 +30,6 @@ xbias ibias vbp vbn vcm bias_en bias_en_n avdd 0 cvb_bias
 
 * OTA UNDER TEST
 * The 1 GH paths set the DC point only, so the OTA runs open loop above 1 Hz.
-* A 1 Gohm path leaves the inputs too weakly held and the DTMOS body junctions find a false point with VSL at 0 V.
 vstim_p stim_p 0 dc 0 ac 0.5
 vstim_n stim_n 0 dc 0 ac -0.5
 rstim_p stim_p stim_pr 1k
@@ -142,6 +141,7 @@ let swing_pos_v = v(outp) - v(vcm)
 echo "swing_pos_v = $&swing_pos_v"
 ac lin 1 10 10
 let gain_swing_pos_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+echo "gain_swing_pos_db = $&gain_swing_pos_db"
 alter ishift_p dc = -0.1u
 alter ishift_n dc = 0.1u
 op
@@ -149,8 +149,6 @@ let swing_neg_v = v(outp) - v(vcm)
 echo "swing_neg_v = $&swing_neg_v"
 ac lin 1 10 10
 let gain_swing_neg_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
-let gain_swing_db = gain_swing_neg_db
-echo "gain_swing_pos_db = $&gain_swing_pos_db"
 echo "gain_swing_neg_db = $&gain_swing_neg_db"
 alter ishift_p dc = 0
 alter ishift_n dc = 0

@@ -27,8 +27,9 @@ xmvbpoff vbp bias_en avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as
 xmvbnoff vbn bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns both OTA footers off
 
 * WELL DIODES
-* The kit has no n-well to substrate model, so ps2dn stands in for every n-well.
-xdpwr vcm avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20 perim=18 $ p-well of xmnr
+* ps2dn stands in for every n-well, which the kit does not model. The p-well to deep n-well
+* junction is a capacitor from the pw2dn card, as in the OTA.
+cdpwr vcm avdd 12f $ p-well of xmnr, 20 um2 and 18 um
 xddnwr vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32 $ deep n-well under xmnr
 xdnwr vss vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18 $ n-well of xmpr
 xdnwa vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 $ n-well of the AVDD PMOS devices

@@ -22,8 +22,11 @@ xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to xcsp
 
 * WELL DIODES
 * The kit has no n-well to substrate model, so ps2dn stands in for every n-well.
-xdpwp inp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=182 perim=54 $ p-well of xmnp
-xdpwn inn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=182 perim=54 $ p-well of xmnn
+* The p-well to deep n-well junctions are capacitors taken from the kit's pw2dn card at 0.55 V
+* reverse. The card carries a series resistance of picoohms on its anode, which makes ngspice's
+* matrix singular when the anode is a signal node. Their leakage is femtoamps.
+cdpwp inp avdd 70f $ p-well of xmnp, 182 um2 and 54 um
+cdpwn inn avdd 70f $ p-well of xmnn
 xddnw vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=546 perim=96 $ deep n-well under both p-wells
 xdnwp vss inp sky130_fd_pr__model__parasitic__diode_ps2dn area=182 perim=54 $ n-well of xmpp
 xdnwn vss inn sky130_fd_pr__model__parasitic__diode_ps2dn area=182 perim=54 $ n-well of xmpn
