@@ -43,10 +43,10 @@ xsr_bpb q_n q sr_b avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 * The strobe is the gated clock delayed by an RC ramp, so it never depends on the input.
 xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 kOhm load, tiny current
 xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 kOhm load, on in power-down
-xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, tau about 10 ns
+xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm, tau about 13 ns
 xdly_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
-xslow_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L limits crowbar on the slow ramp
-xslow_p late ramp avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L limits crowbar on the slow ramp
+xslow_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits crowbar on the slow ramp
+xslow_p late ramp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt trips near mid-rail at ss, long L for ff leakage
 xstb_nn strobe_n late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge
 xstb_np strobe_n late avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens the edge, on in power-down
 xstb_pn strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four flip-flop gates
@@ -54,8 +54,8 @@ xstb_pp strobe strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=
 
 * RETIMING FLIP-FLOP
 * master, transparent while strobe is low
-xms_tn master q strobe_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xms_tp master q strobe avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xms_tn master strobe_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xms_tp master strobe q avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
 xms_in master_n master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xms_ip master_n master avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xms_fn master master_n ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
@@ -64,8 +64,8 @@ xms_fp master master_n ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.121
 xms_fpc ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
 
 * slave, transparent while strobe is high
-xsl_tn slave master_n strobe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xsl_tp slave master_n strobe_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xsl_tn slave strobe master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xsl_tp slave strobe_n master_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
 xsl_in slave_n slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsl_ip slave_n slave avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsl_fn slave slave_n sl_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
