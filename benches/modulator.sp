@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(ready) v(xdut.int_run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 + v(avdd) v(vrefp) v(vrefn) v(ibias) i(vavdd) i(vvrefp) i(vvrefn) i(vvcm) i(vmibias)
-tran 1n 21.7u 0 2n
+tran 1n 21.8u 0 2n
 let pmacro = v(avdd)*(-i(vavdd)) + v(vrefp)*(-i(vvrefp)) + v(vrefn)*(-i(vvrefn)) + v(vcm)*(-i(vvcm)) + v(ibias)*i(vmibias)
 wrdata modulator.txt v(clk) v(dout) v(ready) v(xdut.int_run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) pmacro
 .endc

@@ -19,7 +19,6 @@ vcm_en_n cm_en_n_src 0 0
 rbias_en bias_en_src bias_en 1k
 rbias_en_n bias_en_n_src bias_en_n 1k
 rcm_en_n cm_en_n_src cm_en_n 1k
-rcm_en_n_open dvdd cm_en_n_open 1k
 
 * VCM
 vvcm vcm_src 0 0.55
@@ -42,7 +41,7 @@ rshift_p shift_p inp 1meg
 rshift_n shift_n inn 1meg
 ishift_p 0 inp dc 0
 ishift_n 0 inn dc 0
-xota inp inn outp outn vbp vbn vcm cm_en_n avdd 0 ota
+xota inp inn outp outn cms cms vbp vbn vcm cm_en_n avdd 0 ota
 cload_p outp 0 2p
 cload_n outn 0 2p
 
@@ -52,14 +51,14 @@ rnext_n outn vcm_src 1t
 
 * SECOND OTA
 * It loads the bias like the second integrator and doubles as the CM loop-break copy.
-* CM_EN is held low, so its hold switch drives CMS from vcm_test and the CM loop is open there.
+* Its sense gate is driven from vcm_test, so its CM loop is open between the average and the gate.
 vcm_test vcm_test_src 0 dc 0.55 ac 1
 rcm_test vcm_test_src vcm_test 100
 ldc2_p outn2 inp2 1g
 ldc2_n outp2 inn2 1g
 cgnd2_p inp2 0 1
 cgnd2_n inn2 0 1
-xota2 inp2 inn2 outp2 outn2 vbp vbn vcm_test cm_en_n_open avdd 0 ota
+xota2 inp2 inn2 outp2 outn2 cms2 vcm_test vbp vbn vcm cm_en_n avdd 0 ota
 cload2_p outp2 0 2p
 cload2_n outn2 0 2p
 
@@ -107,7 +106,7 @@ let adiff = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adiff_db = db(adiff)
 let adiff_ph = 180/pi*cph(adiff)
 let gain_db = adiff_db[0]
-let lcm = -0.5*(v(outp2)+v(outn2))/v(xota2.cms)
+let lcm = -v(cms2)/v(vcm_test)
 let lcm_db = db(lcm)
 let lcm_ph = 180/pi*cph(lcm)
 let cm_dc_db = lcm_db[0]

@@ -14,9 +14,9 @@ voff off 0 0
 
 * BIAS AND INTEGRATORS, RUNNING
 xbias ibias vbp vbn vcm on off avdd 0 cvb_bias
-xint1 inp inn s1p s1n g1p g1n x1p x1n d1p d1n vbp vbn vcm off off avdd 0 integrator
+xint1 inp inn s1p s1n g1p g1n x1p x1n c1s c1g d1p d1n vbp vbn vcm off off avdd 0 integrator
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
-xint2 x1p x1n s2p s2n g2p g2n x2p x2n d2p d2n vbp vbn vcm off off avdd 0 integrator
+xint2 x1p x1n s2p s2n g2p g2n x2p x2n c2s c2g d2p d2n vbp vbn vcm off off avdd 0 integrator
 + rin_l=300.58 rdac_l=2109.8 cint_w=18.3
 
 * COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, HELD IN RESET
@@ -33,8 +33,13 @@ rd2p mid d2p 1k
 rd2n mid d2n 1k
 
 * LOOP BREAKS
-* A series source and a shunt current source between each summing node and its OTA input.
-* The inductors close each loop at DC only, so the operating point is the converting one.
+* A series source and a shunt current source between each summing node and its OTA input, and
+* between each CMFB average and its sense gate. The inductors close the differential loops at DC
+* only, so the operating point is the converting one.
+vzc1 c1g c1s dc 0 ac 0
+izc1 0 c1s dc 0 ac 0
+vzc2 c2g c2s dc 0 ac 0
+izc2 0 c2s dc 0 ac 0
 vz1p g1p s1p dc 0 ac 0
 vz1n g1n s1n dc 0 ac 0
 iz1p 0 s1p dc 0 ac 0
@@ -53,23 +58,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach stage 1 2
-  * The N side is driven at 180 degrees for the differential loop and at 0 for the common mode
-  foreach phase 180 0
-    alter @vz{$stage}p[acmag]=1
-    alter @vz{$stage}n[acmag]=1
-    alter @vz{$stage}n[acphase]=$phase
-    ac dec 20 100 1g
-    wrdata stability_{$stage}_{$phase}_v.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
-    alter @vz{$stage}p[acmag]=0
-    alter @vz{$stage}n[acmag]=0
-    alter @iz{$stage}p[acmag]=1
-    alter @iz{$stage}n[acmag]=1
-    alter @iz{$stage}n[acphase]=$phase
-    ac dec 20 100 1g
-    wrdata stability_{$stage}_{$phase}_i.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
-    alter @iz{$stage}p[acmag]=0
-    alter @iz{$stage}n[acmag]=0
-  end
+  alter @vz{$stage}p[acmag]=1
+  alter @vz{$stage}n[acmag]=1
+  alter @vz{$stage}n[acphase]=180
+  ac dec 20 100 1g
+  wrdata stability_{$stage}_dm_v.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
+  alter @vz{$stage}p[acmag]=0
+  alter @vz{$stage}n[acmag]=0
+  alter @iz{$stage}p[acmag]=1
+  alter @iz{$stage}n[acmag]=1
+  alter @iz{$stage}n[acphase]=180
+  ac dec 20 100 1g
+  wrdata stability_{$stage}_dm_i.txt v(g{$stage}p) v(g{$stage}n) v(s{$stage}p) v(s{$stage}n) v(x{$stage}p) v(x{$stage}n) i(vz{$stage}p) i(vz{$stage}n)
+  alter @iz{$stage}p[acmag]=0
+  alter @iz{$stage}n[acmag]=0
+
+  alter @vzc{$stage}[acmag]=1
+  ac dec 20 100 1g
+  wrdata stability_{$stage}_cm_v.txt v(c{$stage}g) v(c{$stage}s) i(vzc{$stage})
+  alter @vzc{$stage}[acmag]=0
+  alter @izc{$stage}[acmag]=1
+  ac dec 20 100 1g
+  wrdata stability_{$stage}_cm_i.txt v(c{$stage}g) v(c{$stage}s) i(vzc{$stage})
+  alter @izc{$stage}[acmag]=0
 end
 .endc
 .end

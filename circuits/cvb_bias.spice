@@ -12,11 +12,17 @@ xmpsource vbn pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 a
 
 * P REPLICA
 * The header gate is the bottom of its own stack, so VDLR settles one VSG,p above VCM.
-xmheadr vdlr vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the OTA header, 1/16
-xmpr vbp vcm vdlr vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of an OTA PMOS, 1/8
+xmheadr vdlr vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the OTA header, 1/16
+xmpr pdrain vcm vdlr vcm sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one finger of an OTA PMOS, 1/8
+
+* REPLICA DRAIN CUTS
+* In power-down the replicas' gates and bodies still sit at VCM while their drains are pulled to the
+* rails, which would forward-bias their source junctions into VCM. The cuts open both stacks.
+xmpdcut pdrain bias_en vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA at a few mV
+xmndcut ndrain bias_en_n vbn avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA at a few mV, VBN is high
 
 * N REPLICA
-xmnr vbn vcm vslr vcm sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of an OTA NMOS, 1/8
+xmnr ndrain vcm vslr vcm sky130_fd_pr__nfet_01v8_lvt w=15 l=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one finger of an OTA NMOS, 1/8
 xmfootr vslr vbn vftr vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the OTA footer, 1/16
 xmsenser vftr vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the CMFB sense device, 1/16
 
@@ -29,9 +35,9 @@ xmvbnoff vbn bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as
 * WELL DIODES
 * ps2dn stands in for every n-well, which the kit does not model. The p-well to deep n-well
 * junction is a capacitor from the pw2dn card, as in the OTA.
-cdpwr vcm avdd 12f $ p-well of xmnr, 20 um2 and 18 um
-xddnwr vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=64 perim=32 $ deep n-well under xmnr
-xdnwr vss vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18 $ n-well of xmpr
+cdpwr vcm avdd 28f $ p-well of xmnr, 60 um2 and 41 um
+xddnwr vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=110 perim=46 $ deep n-well under xmnr
+xdnwr vss vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=41 $ n-well of xmpr
 xdnwa vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 $ n-well of the AVDD PMOS devices
 
 * WIRE ESTIMATES
@@ -40,6 +46,8 @@ cwvbn vbn vss 20f $ runs to both OTAs
 cwnref nref vss 3f
 cwpgate pgate vss 3f
 cwvdlr vdlr vss 2f
+cwpdrain pdrain vss 1f
+cwndrain ndrain vss 1f
 cwvslr vslr vss 2f
 cwvftr vftr vss 2f
 

@@ -1,12 +1,13 @@
-.subckt integrator inp inn sp sn gp gn outp outn dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
+.subckt integrator inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
 * Non-inverting differentially: sp drives outn and sn drives outp.
-* The summing nodes (sp, sn) and the OTA inputs (gp, gn) are separate ports so that the
-* stability bench can break the loop between them. The top level joins each pair.
+* The summing nodes (sp, sn) and the OTA inputs (gp, gn) are separate ports, and so are the
+* CMFB average (cms) and sense gate (cmg), so that the stability bench can break both loops.
+* The top level joins each pair.
 * Resistor lengths are for w=0.35 res_high_po (995 ohm/um plus 0.96 kohm of heads at tt).
 
 * OTA
-xota gp gn outp outn vbp vbn vcm cm_en_n avdd vss ota
+xota gp gn outp outn cms cmg vbp vbn vcm cm_en_n avdd vss ota
 
 * INPUT RESISTORS
 xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}

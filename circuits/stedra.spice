@@ -5,10 +5,10 @@ xbias ibias vbp vbn vcm bias_en bias_en_n avdd vss cvb_bias
 
 * INTEGRATORS
 * a1 = T/(R1 C1) = 0.08 with 200 kohm and 6.3 pF
-xint1 inp inn s1p s1n s1p s1n x1p x1n d1p d1n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
+xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
 * a2 = 0.5 with 300 kohm and 0.67 pF, b2 = 0.072 with 2.1 Mohm, r = b2/(a1 a2) = 1.8
-xint2 x1p x1n s2p s2n s2p s2n x2p x2n d2p d2n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
+xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
 + rin_l=300.58 rdac_l=2109.8 cint_w=18.3
 
 * QUANTIZER AND FEEDBACK
