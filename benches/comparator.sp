@@ -73,10 +73,12 @@ meas tran tc6 when v(xcmp.clock)=$&vhalf rise=1 td=590n
 meas tran td6 when v(d)=$&vhalf fall=1 td=590n
 let retime_ns = max(td3 - tc3, td4 - tc4) * 1e9
 let retime_large_ns = max(td5 - tc5, td6 - tc6) * 1e9
-let retime_spread_ps = (retime_ns - retime_large_ns) * 1e3
+let retime_spread_ps = abs(retime_ns - retime_large_ns) * 1e3
+let strobe_margin_ns = retime_ns - decision_ns
 echo "retime_ns = $&retime_ns"
 echo "retime_large_ns = $&retime_large_ns"
 echo "retime_spread_ps = $&retime_spread_ps"
+echo "strobe_margin_ns = $&strobe_margin_ns"
 
 * LOOP DELAY, CLK PIN TO DAC1 OUTPUT
 meas tran tk3 when v(clk)=$&dhalf rise=1 td=290n

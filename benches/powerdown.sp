@@ -38,6 +38,9 @@ cready ready 0 20f
 
 .control
 set num_threads=1
+* The sequencer's flip-flops see 1 ns clock edges, and at the default reltol a
+* flip-flop can resolve its slow edge wrongly at ff (count 10 went to 15).
+option reltol=1e-4
 save i(vavdd)
 tran 1n 2u 0 2n
 meas tran iavdd avg i(vavdd) from=1u to=2u

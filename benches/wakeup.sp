@@ -38,6 +38,9 @@ cready ready 0 20f
 
 .control
 set num_threads=1
+* The sequencer's flip-flops see 1 ns clock edges, and at the default reltol a
+* flip-flop can resolve its slow edge wrongly at ff (count 10 went to 15).
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)

@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were brought up, with its cause
+and the fix that now stands in the circuits.
+
+False OTA operating point from the p-well diodes
+------------------------------------------------
+
+The first OTA bench put both outputs near 1.0 V with VSL at 0 V, a body
+forward bias of 0.75 V and a gain of -51 dB. The operating point broke
+Kirchhoff's current law by microamps at the OTA inputs, and it changed when
+the solver changed from Sparse to KLU.
+
+*Cause.* The kit's ``pw2dn`` diode card carries a series resistance of a few
+picoohms at the junction areas used here. With its anode on a signal node
+(the DTMOS p-well is tied to the gate), the matrix is singular to working
+precision. The ``ps2dn`` card has the same resistance but was harmless,
+because its anode is the substrate.
+
+*Fix.* The p-well to deep n-well junctions are now capacitors taken from the
+``pw2dn`` card at 0.55 V of reverse bias (their leakage is femtoamps). With
+that change alone the OTA settled at VCM with 36 dB of gain at tt.
+
+Retiming flip-flop that never toggled
+-------------------------------------
+
+The retimed decision stayed high while the SR latch toggled every clock.
+
+*Cause.* Both transmission gates of the master and the slave were netlisted
+with gate and source swapped, so the master node sat near mid-rail.
+
+*Fix.* Pin order corrected. The comparator bench now prints the strobe's
+margin over the slowest 1 mV decision and the spread of the DAC edge between
+1 mV and 100 mV inputs, and both are rows of the project's configuration.
+
+Strobe delay that tracked the slow corner too far
+-------------------------------------------------
+
+With the retiming flip-flop working, the RC strobe came 26 ns after the clock
+at tt and 52 ns at ss, so the loop delay at ss reached 63 ns.
+
+*Cause.* The ramp detector was a long standard-threshold inverter. At ss,
+0 C and 1.045 V its PMOS barely turned on, so the edge came only when the
+ramp had nearly reached ground.
+
+*Fix.* The detector's PMOS is an lvt device (W/L = 0.42/1, long for leakage
+at ff), so it trips near mid-rail. With 250 kOhm and 53 fF the strobe comes
+16 ns after the clock at tt, 29 ns at ss and 10 ns at ff, against
+decisions of 5.3, 12.9 and 2.5 ns (comparator bench at each corner,
+schematic).
+
+Power-down current of the bias replicas at ff
+---------------------------------------------
+
+The power-down current of the OTA bench was 618 nA at ff and 70 C, three
+times the specification's limit for the whole macro.
+
+*Cause.* The replica inverters keep their gates and bodies at VCM in
+power-down, while the pull-offs drove their drains to AVDD (VBP) and ground
+(VBN). The P replica conducted from VBP into its own source and then into
+VCM through its forward-biased n-well, and the N replica did the same towards
+VBN. The load on VBP also kept the OTA headers partly on.
+
+*Fix.* A switch in each replica's drain (an NMOS for the P side, a PMOS for
+the N side) opens in power-down. The OTA bench then reads 5 nA at ff, and
+the whole macro 8 nA at ss.
+
+OTA gain at ff
+--------------
+
+With L = 1 um the OTA gain was 33.3 dB at ff and 70 C, under the 34 dB row.
+
+*Cause.* Output resistance falls at 70 C and high supply, as the plan's
+hazards list expected.
+
+*Fix.* Inverters lengthened to L = 1.5 um with W = 120 um (the replicas
+follow), which gives 35.5 dB at ff. UGBW stays above 17 MHz at every corner.
+
+Common-mode error at ss
+-----------------------
+
+At ss, 0 C and 1.045 V the OTA's output common mode sits 20 mV above VCM
+(OTA bench). This is still open.
+
+*Cause.* The lvt CMFB sense device has almost no overdrive at a 0.55 V gate
+and 0 C, so the N replica needs about 1.0 V on the footer gate, and the PMOS
+mirror that feeds it runs out of headroom and delivers a third of its
+current. Widening the sense device fixes ss but cuts the CM loop gain at tt
+and ff, where the error then grows past 30 mV.
