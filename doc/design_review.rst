@@ -62,13 +62,16 @@ it. A second reading of the plan added the retiming case at the end.
      - serious
      - Common mode averaged through two matched res_high_po resistors onto
        one triode device, against a reference device gated by VCM.
-     - ``wakeup`` row (10 mV window), CM phase margin rows
+     - ``wakeup`` row (10 mV window), CM phase margin rows. The CMFB
+       loop is broken in place between the averaging resistors and the
+       sense gate.
    * - 7
      - A NAND of CLK and CMP_EN inverts the comparator clock, so it decides
        on the wrong edge and sits in evaluation while disabled.
      - minor
      - AND gate (NAND and inverter) on AVDD.
-     - comparator bench (``decision_ns`` after the CLK rising edge)
+     - comparator bench (``decision_ns`` is taken from the CLK rising edge,
+       ``strobe_margin`` row)
    * - 8
      - An always-on switch copy in the input path sees 0.15 to 0.45 V less
        gate drive than the DAC switch and cannot match it.
@@ -97,5 +100,8 @@ it. A second reading of the plan added the retiming case at the end.
      - A flip-flop between the SR latch and both DAC drivers, clocked at a
        fixed on-chip delay after CLK rises, beyond every normal decision
        time. The model must carry that delay and retune r.
-     - comparator bench (``decision_ns`` against ``retime_ns`` at small and
-       large inputs), model row (pending)
+     - ``dac_edge_spread`` (DAC edge at 1 mV against 100 mV, at most 50 ps)
+       and ``strobe_margin`` (strobe after the slowest 1 mV decision, at
+       least 2 ns) from the comparator bench at every corner. The model's
+       part, the strobe delay per corner and the retuned r, waits for the
+       loop model and stands in the pending file.
