@@ -77,14 +77,21 @@ hazards list expected.
 *Fix.* Inverters lengthened to L = 1.5 um with W = 120 um (the replicas
 follow), which gives 35.5 dB at ff. UGBW stays above 17 MHz at every corner.
 
-Common-mode error at ss
------------------------
+Common-mode error at ss and ff
+------------------------------
 
-At ss, 0 C and 1.045 V the OTA's output common mode sits 20 mV above VCM
-(OTA bench). This is still open.
+At ss, 0 C and 1.045 V the first integrator's output common mode ends 30 mV
+above VCM, and at ff 13 mV below (wakeup bench). With mismatch the error
+reaches 82 mV at ff. This is still open, and the wake-up rows stand in the
+pending list.
 
-*Cause.* The lvt CMFB sense device has almost no overdrive at a 0.55 V gate
-and 0 C, so the N replica needs about 1.0 V on the footer gate, and the PMOS
-mirror that feeds it runs out of headroom and delivers a third of its
-current. Widening the sense device fixes ss but cuts the CM loop gain at tt
-and ff, where the error then grows past 30 mV.
+*Cause.* At ss the lvt CMFB sense replica has almost no overdrive at a
+0.55 V gate and 0 C. It drops 0.2 V at a third of its current, the footer
+replica's gate climbs to 1.0 V and the PMOS mirror that feeds it runs out of
+headroom. The header and footer of the OTA then ask for different currents,
+and the CM loop can only settle away from VCM. Elsewhere the replicas run
+their inverter devices at 0.8 to 0.9 V of VDS while the OTA's run at 0.36 to
+0.44 V, so the two replicas disagree by a few percent, which the CM loop sees
+as an offset. A sense device four times wider fixes ss (3 mV) but cuts the
+CM loop gain at tt and ff, where the error then grows past 30 mV, and an lvt
+footer leaves ss unchanged (OTA bench, variants run at each corner).

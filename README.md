@@ -1,0 +1,65 @@
+# STEDRA
+
+STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macro on SKY130. It digitizes supply droop and load-line error for the power manager of an AI accelerator, at a 10 MHz clock from a 1.1 V analog rail, with a 78.125 kHz signal band (OSR 64). Both integrators are active-RC integrators around one OTA cell, a fully differential pair of dynamic-threshold (DTMOS) inverters whose local rails are set by a constant-voltage-bias (CVB) clamp. A 1-bit StrongARM quantizer with a retiming flip-flop drives two resistive NRZ feedback DACs, and a small SystemVerilog sequencer on the 1.8 V rail powers the macro up in order and retimes the bitstream.
+
+```
+            R1                      R2
+ INP/INN ──/\/\──┬──[OTA1]──┬────/\/\──┬──[OTA2]──┬──► StrongARM ─► SR latch ─► retiming ─┬─► level up ─► sequencer ─► DOUT
+                 └───||─────┘          └───||─────┘    (CLK AND CMP_EN)         flip-flop  │   (DVDD)       (DVDD)      READY
+                     C1   ▲                C2  ▲                                           │
+                          │ Rd1                │ Rd2                                       │
+                          └────── DAC1 ◄───────┴────── DAC2 ◄──── drivers ◄────────────────┘
+                                (VREFP, VREFN)
+
+ IBIAS ─► CVB bias ─► VBP, VBN (clamp gates) ─► both OTAs        PD ─► sequencer ─► BIAS_EN, CM_EN, INT_RUN, CMP_EN
+```
+
+## Results
+
+Every figure below is from the schematic (transistor level, kit models, junction areas and estimated wire loads). Each comes from the bench named in the last column, run by `signoff run signoff/stedra.toml` on 24 December 2026 at the corner of its column: tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4955 | 0.4928 | 0.4948 | modulator |
+| Active power (row at tt) | at most 120 uW | 41.3 | 29.7 | 46.5 | modulator |
+| Integrator peak output, 1 / 2 | (a side, V) | 0.070 / 0.059 | 0.100 / 0.073 | 0.087 / 0.083 | modulator |
+| OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 25.2 | 17.6 | 27.4 | ota |
+| OTA DC gain | at least 34 dB | 38.1 | 37.7 | 35.5 | ota |
+| DTMOS forward bias | at most 0.45 V | 0.365 | 0.443 | 0.306 | ota |
+| Integrator 1 phase margin, DM / CM | at least 60 deg | 81.8 / 92.8 | 83.1 / 138.4 | 82.0 / 128.2 | stability |
+| Integrator 2 phase margin, DM / CM | at least 60 deg | 96.1 / 77.1 | 95.8 / 121.9 | 98.3 / 96.9 | stability |
+| Integrator gain in place, 1 / 2 | (dB) | 37.2 / 38.0 | 36.9 / 37.8 | 34.7 / 35.7 | stability |
+| Wake-up, CM within 10 mV and READY | at most 2 us | 1.77 | not settled | not settled | wakeup |
+| AVDD current in power-down (row at ff) | at most 200 nA | | | 8.5 | powerdown |
+| DAC edge spread, 1 mV against 100 mV | at most 50 ps | 0.3 | 3.3 | 2.4 | comparator |
+| Strobe after the slowest 1 mV decision | at least 2 ns | 10.6 | 15.9 | 7.9 | comparator |
+
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.7 dB, UGBW from 21.9 MHz, forward bias up to 0.381 V).
+
+At ss and ff the first integrator's output common mode ends 30 mV above and 13 mV below VCM, and two of five mismatch samples at tt end 17 and 18 mV away, so the wake-up rows are open. The SNDR rows wait for the loop model. The last two rows are the project's own and guard the retiming of the DAC edges.
+
+## Set-up
+
+The tools are ngspice, Yosys, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+Run the transistor modulator at tt and print its reading:
+
+    make modulator-tt
+
+Pass the tests:
+
+    make test
+
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in signoff/ and prints the pending list.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block: ota, cvb_bias, integrator, dac, comparator, level_up and the top stedra |
+| rtl/sequencer.sv | power-up sequencer and DOUT retiming |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd and the netlist writer for ngspice |
+| benches/ | ngspice decks and their Python posts |
+| stedra/ | measurement code: sinc2 estimate, power, wake-up time, loop gain |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design failures |
