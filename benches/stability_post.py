@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from stedra.loop import loop_gain, low_frequency_gain_db, phase_margin  # noqa: E402
 from stedra.waveform import column, read_table  # noqa: E402
 
+
 def differential(table, stage, node):
     return column(table, node.format(stage=stage, side="p")) - column(table, node.format(stage=stage, side="n"))
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stedra.measure import wakeup_time  # noqa: E402
+from stedra.measure import average, wakeup_time  # noqa: E402
 from stedra.waveform import column, read_table  # noqa: E402
 
 TOLERANCE = 0.010
@@ -19,9 +19,9 @@ def main(folder):
     vcm = column(table, "v(vcm)")
     deviations = [0.5 * (column(table, f"v(xdut.x{stage}p)") + column(table, f"v(xdut.x{stage}n)")) - vcm
                   for stage in (1, 2)]
-    end = time > time[-1] - 0.2e-6
     for stage, deviation in zip((1, 2), deviations):
-        print(f"int{stage}_cm_final_mv = {deviation[end].mean() * 1e3:.2f}")
+        final = average(time, deviation, time[-1] - 0.2e-6, time[-1])
+        print(f"int{stage}_cm_final_mv = {final * 1e3:.2f}")
     wakeup = wakeup_time(time, pd, column(table, "v(ready)"), deviations, 0.5 * pd.max(), TOLERANCE)
     print(f"wakeup_us = {wakeup * 1e6:.4f}")
 

@@ -41,8 +41,8 @@ xsr_bpb q_n q sr_b avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 
 * RETIMING DELAY
 * The strobe is the gated clock delayed by an RC ramp, so it never depends on the input.
-xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 kOhm load, tiny current
-xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 kOhm load, on in power-down
+xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 250 kOhm load, tiny current
+xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 250 kOhm load, on in power-down
 xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm, tau about 13 ns
 xdly_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 xslow_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits crowbar on the slow ramp

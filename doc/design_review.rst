@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. The table keeps each
 fault that was shown, how the plan was fixed and which run or test now covers
-it. A second reading of the plan added the retiming case at the end.
+it. A second reading of the plan added the retiming case at the end. The
+figures in the failing-case column are estimates from that analysis, not
+results of a simulation run; the runs and tests that now cover each case are
+named in the last column.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ Every figure below is from the schematic (transistor level, kit models, junction
 
 The OTA rows also hold over ten mismatch samples at tt (gain from 37.7 dB, UGBW from 21.9 MHz, forward bias up to 0.381 V).
 
-At ss and ff the first integrator's output common mode ends 30 mV above and 13 mV below VCM, and two of five mismatch samples at tt end 17 and 18 mV away, so the wake-up rows are open. The SNDR rows wait for the loop model. The last two rows are the project's own and guard the retiming of the DAC edges.
+At ss and ff the first integrator's output common mode ends 30 mV above and 13 mV below VCM, two of five mismatch samples at tt end 17 and 19 mV away, and two more settle only after 3.4 and 2.2 us, so the wake-up rows are open. The SNDR rows wait for the loop model. The last two rows are the project's own and guard the retiming of the DAC edges.
 
 ## Set-up
 
