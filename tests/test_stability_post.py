@@ -16,7 +16,7 @@ FREQUENCY = np.logspace(2, 9, 1401)
 def _network(gain=1000.0, pole_1=1e4, pole_2=20e6, r_out=50e3, r_in=1e6, c_in=1e-12, r_load=200e3):
     """Amplifier -A(s) with output resistance, driving a loaded node that returns to its input."""
     s = 2j * np.pi * FREQUENCY
-    a = gain / ((1 + 2j * np.pi * FREQUENCY / (2 * np.pi * pole_1)) * (1 + 2j * np.pi * FREQUENCY / (2 * np.pi * pole_2)))
+    a = gain / ((1 + s / (2 * np.pi * pole_1)) * (1 + s / (2 * np.pi * pole_2)))
     z_in = r_in / (1 + s * r_in * c_in)
     z_parallel = 1 / (1 / z_in + 1 / r_load)
     truth = a * z_parallel / (r_out + z_parallel)
