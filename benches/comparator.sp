@@ -95,6 +95,13 @@ let shift_ns = max(ty3 - td3, ty4 - td4) * 1e9
 meas tran dout_high find v(dout) at=380n
 meas tran dout_low find v(dout) at=480n
 echo "shift_ns = $&shift_ns"
+
+* DEC MARGIN TO THE CLK FALLING EDGE
+* The sequencer registers DEC on the falling edge, 50 ns after the rising one.
+meas tran tf3 when v(clk)=$&dhalf fall=1 td=290n
+meas tran tf4 when v(clk)=$&dhalf fall=1 td=390n
+let dec_margin_ns = min(tf3 - ty3, tf4 - ty4) * 1e9
+echo "dec_margin_ns = $&dec_margin_ns"
 echo "dout_high_v = $&dout_high"
 echo "dout_low_v = $&dout_low"
 

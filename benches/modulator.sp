@@ -3,7 +3,6 @@
 .include circuits/integrator.spice
 .include circuits/stedra.spice
 .include build/sequencer/sequencer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES AND REFERENCES
 vavdd avdd 0 {vdd}

@@ -67,7 +67,8 @@ module sequencer (
   assign cmp_en_n  = ~cmp_en;
 
   // DECISION RETIMING
-  // DEC settles about 10 ns after the rising edge, so it is taken on the falling edge.
+  // DEC follows the retiming strobe, 10 to 30 ns after the rising edge across corners,
+  // so it is taken on the falling edge. The comparator bench prints its margin.
   always_ff @(negedge clk or posedge pd) begin
     if (pd) dout <= 1'b0;
     else    dout <= dec && ready;
