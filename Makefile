@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt signoff pending clean
+.PHONY: all sequencer test modulator-tt spectrum spectrum-accuracy crossings signoff pending clean
 
 all: sequencer
 
@@ -24,6 +24,40 @@ test: sequencer
 # TRANSISTOR MODULATOR AT TT
 modulator-tt: sequencer
 	$(SIGNOFF) sim signoff/stedra.toml modulator --corner tt
+
+# TRANSISTOR SPECTRUM
+# Outside CI: 4096 clocks take hours on one ngspice thread. CLOCKS=1024 BIN=3 is the short record.
+CORNER ?= tt
+CLOCKS ?= 4096
+BIN    ?= 7
+SETTLE ?= 128
+RTOL   ?= 1e-5
+TMAX   ?= 0.5n
+SUFFIX ?=
+
+spectrum: sequencer
+	$(SIGNOFF) sim signoff/stedra.toml spectrum --corner $(CORNER) --samples 0 \
+		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
+		--out build/spectrum/$(CORNER)-$(CLOCKS)$(SUFFIX)
+
+# The short record at the bench's tolerances and at tighter ones, which must agree within 1 dB.
+spectrum-accuracy: sequencer
+	$(MAKE) spectrum CLOCKS=1024 BIN=3
+	$(MAKE) spectrum CLOCKS=1024 BIN=3 RTOL=1e-6 TMAX=0.25n SUFFIX=-tight
+
+# CROSSINGS
+# Each block's shortest bench with the supply at its low end at ff, and with the passives
+# against the transistors. Outside CI.
+CROSSING_BENCHES ?= ota stability comparator wakeup modulator
+
+crossings: sequencer
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim signoff/stedra.toml $$bench --corner ff --samples 0 --at vdd=1.045 \
+			--out build/crossing/$$bench-ff_low_supply || status=1; \
+		for case in ss_low_rc ff_high_rc; do \
+			$(PYTHON) scripts/crossing.py $$bench $$case || status=1; \
+		done; \
+	done; exit $$status
 
 # SIGN-OFF
 signoff: sequencer

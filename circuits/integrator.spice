@@ -33,3 +33,79 @@ cwsn sn vss 15f
 cwop outp vss 20f
 cwon outn vss 20f
 .ends integrator
+
+.subckt integrator2 inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
++ rin_l=300.58 arm_l=149.79 mid_l=20.94 rz_l=44.06 cz_w=7.1 cint_w=18.3
+* The second integrator, with Rd2 as a T network and the direct path Rz in series with C2.
+* Resistor lengths are for w=0.35 res_high_po, as above.
+
+* OTA
+xota gp gn outp outn cms cmg vbp vbn vcm cm_en_n avdd vss ota
+
+* INPUT RESISTORS
+xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}
+xrinn inn sn vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}
+
+* DAC T NETWORK
+xrd2 dacp dacn sp sn vss dac2_network arm_l={arm_l} mid_l={mid_l}
+
+* INTEGRATING CAPACITORS AND DIRECT PATH
+* Rz sits on the summing-node side so that the MIM bottom plate stays on the OTA output.
+* Cz across Rz keeps OTA2's feedback capacitive above 1/(2 pi Rz C2), for phase margin.
+xrzp sp zp vss sky130_fd_pr__res_high_po w=0.35 l={rz_l}
+xrzn sn zn vss sky130_fd_pr__res_high_po w=0.35 l={rz_l}
+xczp sp zp sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w}
+xczn sn zn sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w}
+xcp zp outn sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
+xcn zn outp sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
+
+* RESET SWITCHES
+* Across C2 and Rz together, sized as in the first integrator.
+xswp sp int_run_n outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn sn int_run_n outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE ESTIMATES
+cwsp sp vss 15f
+cwsn sn vss 15f
+cwop outp vss 20f
+cwon outn vss 20f
+cwzp zp vss 5f
+cwzn zn vss 5f
+.ends integrator2
+
+.subckt dac2_network dacp dacn sp sn vss arm_l=149.79 mid_l=20.94
+* Rd2 as a T network: two 150 kohm arms a side and a 21.8 kohm middle (10.9 kohm to the
+* differential ground) make 2.36 Mohm of transresistance from short strips. A single 2.4 Mohm
+* strip would be an RC line of about 700 ns.
+xrap dacp midp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
+xrbp midp sp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
+xran dacn midn vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
+xrbn midn sn vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
+xrmid midp midn vss sky130_fd_pr__res_high_po w=0.35 l={mid_l}
+cwmp midp vss 5f
+cwmn midn vss 5f
+.ends dac2_network
+
+.subckt resonator xp xn sp sn vss arm_l=124.66 mid_l=252.3
+* Rg from X2 back to S1, negative: X2P feeds S1N and X2N feeds S1P.
+* Each 1 Mohm arm is a chain of eight 125 kohm pieces, so that the benches see its delay.
+* The 252 kohm middle puts 126 kohm to the differential ground, for 9.9 Mohm of transresistance.
+xarmxp xp gmidp vss resonator_arm piece_l={arm_l}
+xarmsn gmidp sn vss resonator_arm piece_l={arm_l}
+xarmxn xn gmidn vss resonator_arm piece_l={arm_l}
+xarmsp gmidn sp vss resonator_arm piece_l={arm_l}
+xrgmid gmidp gmidn vss sky130_fd_pr__res_high_po w=0.35 l={mid_l}
+cwgp gmidp vss 5f
+cwgn gmidn vss 5f
+.ends resonator
+
+.subckt resonator_arm a b vss piece_l=124.66
+xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+xr8 n7 b vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
+.ends resonator_arm
