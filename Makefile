@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt signoff pending clean
+.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep signoff pending clean
 
 all: sequencer
 
@@ -24,6 +24,13 @@ test: sequencer
 # TRANSISTOR MODULATOR AT TT
 modulator-tt: sequencer
 	$(SIGNOFF) sim signoff/stedra.toml modulator --corner tt
+
+# IDEAL LOOP
+loop-sqnr:
+	$(PYTHON) -m stedra.model cases
+
+loop-sweep:
+	$(PYTHON) -m stedra.model sweep
 
 # SIGN-OFF
 signoff: sequencer

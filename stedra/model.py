@@ -1,0 +1,600 @@
+"""Ideal continuous-time loop of the modulator, advanced exactly from clock to clock."""
+
+import argparse
+import itertools
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+from stedra import spectrum
+
+
+class ModelError(ValueError):
+    pass
+
+
+# CLOCK AND FULL SCALE
+CLOCK = 10e6
+PERIOD = 1 / CLOCK
+FULL_SCALE = 0.6  # V differential, equal to one DAC level
+
+# COMPONENTS AT TT
+R1 = 200e3  # R1 and Rd1
+C1 = 6.3e-12
+R2 = 300e3
+C2 = 0.67e-12
+
+# CHOSEN COEFFICIENTS
+RATIO = 2.0  # r = b2 / (a1 a2)
+TAU_Z = 0.25  # Rz C2 / T
+CZ = 0.1e-12
+RESONATOR = 1.0e-3  # g = T / (Rg C1)
+
+# CASES
+# RC product against tt, and the DAC delay after CLK (strobe, flip-flop and drivers).
+# Remeasure the delays whenever the DAC drivers change.
+CASES = {
+    "tt": (1.000, 20e-9),
+    "ss": (1.217, 40e-9),
+    "ff": (0.801, 12.5e-9),
+    "ss_low_rc": (0.746, 40e-9),
+    "ff_high_rc": (1.304, 12.5e-9),
+    "ff_1v045": (0.801, 14e-9),
+}
+GRID_SCALES = (0.746, 0.801, 1.0, 1.217, 1.304)
+GRID_DELAYS = (10e-9, 15e-9, 20e-9, 30e-9, 40e-9, 45e-9)
+
+# First cut's DAC1 at ss, mid-scale crossings after CLK: P rise, P fall, N rise, N fall
+ASYMMETRIC_EDGES = (36.3e-9, 39.6e-9, 33.8e-9, 40.4e-9)
+
+# SPECTRUM RUN
+POINTS = 2 ** 16
+SETTLE = 500
+AMPLITUDE = 0.5  # -6 dBFS
+TONE = 31.25e3  # 0.4 of the band, moved to a prime bin
+# A tone under a third of the band puts HD3 in band. A loop with too much direct
+# path at ff_high_rc loses up to 12 dB there, which the main tone does not show,
+# so the sweep judges every design at both tones.
+LOW_TONE = 25e3
+TARGET_DB = 70.0
+CORNERS = ("tt", "ss", "ff")
+
+# SWEEP
+SWEEP_RATIOS = tuple(np.round(np.arange(1.4, 2.45, 0.1), 2))
+SWEEP_TAU_Z = tuple(np.round(np.arange(0.15, 0.67, 0.05), 2))
+SWEEP_RESONATORS = (1.0e-3, 1.2e-3, 1.6e-3)
+
+
+# LOOP
+
+@dataclass(frozen=True)
+class Loop:
+    """Coefficients in units of the clock period, with signals in FS.
+
+    State: x1, x2 (C2), z (across Rz and Cz), and the input sine as an
+    oscillator pair (sine, cosine), so that u = sine.
+    """
+    a1: float
+    a2: float
+    b2: float
+    g: float = 0.0
+    tau_z: float = 0.0
+    tau_c: float = 0.0
+    gain1: float = np.inf  # OTA DC gains
+    gain2: float = np.inf
+
+    STATES = ("x1", "x2", "z", "sine", "cosine")
+
+    def __post_init__(self):
+        values = (self.a1, self.a2, self.b2, self.g, self.tau_z, self.tau_c)
+        if not all(np.isfinite(value) for value in values):
+            raise ModelError(f"non-finite loop coefficient in {self}")
+        if self.a1 <= 0 or self.a2 <= 0 or self.b2 <= 0:
+            raise ModelError("a1, a2 and b2 must be above zero")
+        if self.g < 0 or self.tau_z < 0 or self.tau_c < 0:
+            raise ModelError("g, tau_z and tau_c cannot be negative")
+        if self.tau_z > 0 and self.tau_c == 0:
+            raise ModelError("Rz needs Cz across it (tau_c above zero)")
+        if not (self.gain1 > 0 and self.gain2 > 0):
+            raise ModelError("OTA gains must be above zero")
+
+    @property
+    def size(self):
+        return len(self.STATES)
+
+    def y2_row(self):
+        """y2 = x2 + z, the node that the comparator samples."""
+        return np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+
+    def x1_row(self):
+        return np.array([1.0, 0.0, 0.0, 0.0, 0.0])
+
+    def system(self, omega):
+        """A and b of dX/dt = A X + b v, time in clock periods, omega in rad per period."""
+        a1, a2, b2, g = self.a1, self.a2, self.b2, self.g
+        # Finite gain leaves each summing node at -out/A, which every resistor into it sees.
+        leak1 = (2 * a1 + g) / self.gain1
+        leak2 = (a2 + b2) / self.gain2
+
+        matrix = np.zeros((self.size, self.size))
+        drive = np.zeros(self.size)
+
+        # integrator 1
+        matrix[0] = [-leak1, -g, -g, a1, 0.0]
+        drive[0] = -a1
+
+        # current into the C2 branch
+        current = np.array([a2, -leak2, -leak2, 0.0, 0.0])
+        matrix[1] = current
+        drive[1] = -b2
+
+        # Rz with Cz across it
+        if self.tau_z > 0:
+            matrix[2] = self.tau_z / self.tau_c * current
+            matrix[2, 2] -= 1 / self.tau_c
+            drive[2] = -self.tau_z / self.tau_c * b2
+
+        # input oscillator
+        matrix[3, 4] = omega
+        matrix[4, 3] = -omega
+        return matrix, drive
+
+    def initial(self, amplitude, phase):
+        state = np.zeros(self.size)
+        state[3] = amplitude * np.sin(phase)
+        state[4] = amplitude * np.cos(phase)
+        return state
+
+
+@dataclass(frozen=True)
+class Design:
+    """Loop coefficients at tt, in the form the circuit sets them."""
+    ratio: float = RATIO
+    tau_z: float = TAU_Z
+    cz: float = CZ
+    resonator: float = RESONATOR
+    gain: float = np.inf
+
+    def __post_init__(self):
+        if not np.isfinite(self.ratio) or self.ratio <= 0:
+            raise ModelError(f"r must be above zero, not {self.ratio}")
+        if not np.isfinite(self.tau_z) or self.tau_z < 0:
+            raise ModelError(f"tau_z cannot be negative, not {self.tau_z}")
+        if not np.isfinite(self.cz) or self.cz <= 0:
+            raise ModelError(f"Cz must be above zero, not {self.cz}")
+        if not np.isfinite(self.resonator) or self.resonator < 0:
+            raise ModelError(f"g cannot be negative, not {self.resonator}")
+
+    def loop(self, scale=1.0):
+        """Coefficients with every RC product multiplied by scale."""
+        if not np.isfinite(scale) or scale <= 0:
+            raise ModelError(f"RC scale must be above zero, not {scale}")
+        a1 = PERIOD / (R1 * C1)
+        a2 = PERIOD / (R2 * C2)
+        return Loop(
+            a1=a1 / scale,
+            a2=a2 / scale,
+            b2=self.ratio * a1 * a2 / scale,
+            g=self.resonator / scale,
+            tau_z=self.tau_z * scale,
+            tau_c=self.tau_z * self.cz / C2 * scale,
+            gain1=self.gain,
+            gain2=self.gain,
+        )
+
+    def components(self):
+        """Rd2, Rz, Cz and Rg at tt; Rg is infinite without the resonator."""
+        a1 = PERIOD / (R1 * C1)
+        a2 = PERIOD / (R2 * C2)
+        rg = PERIOD / (self.resonator * C1) if self.resonator > 0 else np.inf
+        return {
+            "Rd2": PERIOD / (self.ratio * a1 * a2 * C2),
+            "Rz": self.tau_z * PERIOD / C2,
+            "Cz": self.cz,
+            "Rg": rg,
+        }
+
+
+# DAC EDGES
+
+@dataclass(frozen=True)
+class DacEdges:
+    """Times after CLK at which each DAC half reaches its new level, in seconds.
+
+    The differential DAC is (vP - vN) / 2 with each half at +-1, and a decision
+    d puts vP = d and vN = -d.
+    """
+    p_rise: float
+    p_fall: float
+    n_rise: float
+    n_fall: float
+
+    def __post_init__(self):
+        for name in ("p_rise", "p_fall", "n_rise", "n_fall"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or not 0 <= value < PERIOD:
+                raise ModelError(f"DAC edge {name} = {value} s must lie in [0, T)")
+
+    @classmethod
+    def single(cls, delay):
+        return cls(delay, delay, delay, delay)
+
+    @property
+    def mean(self):
+        return (self.p_rise + self.p_fall + self.n_rise + self.n_fall) / 4
+
+    def segments(self, previous, decision):
+        """[(start, level)] over one clock, start in periods, from the old decision to the new."""
+        if previous == decision:
+            return [(0.0, float(decision))]
+        if decision > 0:
+            events = [(self.p_rise / PERIOD, "p"), (self.n_fall / PERIOD, "n")]
+        else:
+            events = [(self.p_fall / PERIOD, "p"), (self.n_rise / PERIOD, "n")]
+        halves = {"p": float(previous), "n": -float(previous)}
+        segments = [(0.0, float(previous))]
+        for time, half in sorted(events):
+            halves[half] = -halves[half]
+            level = (halves["p"] - halves["n"]) / 2
+            if time == segments[-1][0]:
+                segments[-1] = (time, level)
+            else:
+                segments.append((time, level))
+        return segments
+
+
+# EXACT STEPPING
+
+class Propagator:
+    """exp(A h) and the response to a unit DAC level over h, cached by h."""
+
+    def __init__(self, matrix, drive):
+        self.matrix = matrix
+        self.drive = drive
+        self.cache = {}
+
+    def __call__(self, length):
+        if length not in self.cache:
+            size = self.matrix.shape[0]
+            augmented = np.zeros((size + 1, size + 1))
+            augmented[:size, :size] = self.matrix
+            augmented[:size, size] = self.drive
+            exponential = expm(augmented * length)
+            self.cache[length] = (exponential[:size, :size], exponential[:size, size])
+        return self.cache[length]
+
+
+def segment_maps(propagate, segments):
+    """Affine maps X(0) -> X(t) for each segment end, as (transition, offset) pairs."""
+    size = propagate.drive.size
+    transition = np.eye(size)
+    offset = np.zeros(size)
+    ends = [start for start, _ in segments[1:]] + [1.0]
+    maps = []
+    for (start, level), end in zip(segments, ends):
+        phi, gamma = propagate(end - start)
+        transition = phi @ transition
+        offset = phi @ offset + gamma * level
+        maps.append((transition, offset))
+    return maps
+
+
+def respond(loop, levels, delay=0.0, previous=0.0, edges=None, omega=0.0, state=None):
+    """Open-loop states at every clock edge for forced DAC levels, one per clock.
+
+    With edges the levels are decisions (+-1) and each half switches at its own
+    time; otherwise any level switches at delay after the edge.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise ModelError("non-finite DAC level")
+    if not np.isfinite(delay) or not 0 <= delay < PERIOD:
+        raise ModelError(f"delay {delay} s must lie in [0, T)")
+    if edges is not None and not np.all(np.abs(levels) == 1):
+        raise ModelError("per-half edges need decisions of +-1")
+    propagate = Propagator(*loop.system(omega))
+    state = np.zeros(loop.size) if state is None else np.asarray(state, dtype=float)
+    states = [state]
+    for level in levels:
+        if edges is not None:
+            segments = edges.segments(previous, level)
+        elif delay > 0:
+            segments = [(0.0, previous), (delay / PERIOD, level)]
+        else:
+            segments = [(0.0, level)]
+        transition, offset = segment_maps(propagate, segments)[-1]
+        state = transition @ state + offset
+        states.append(state)
+        previous = level
+    return np.array(states)
+
+
+# CLOSED LOOP
+
+@dataclass(frozen=True)
+class Job:
+    loop: Loop
+    edges: DacEdges
+    amplitude: float = AMPLITUDE
+    frequency: float = TONE  # Hz; zero with phase pi/2 holds a DC input
+    phase: float = 0.0
+
+    def __post_init__(self):
+        if not np.isfinite(self.amplitude) or not np.isfinite(self.frequency) or not np.isfinite(self.phase):
+            raise ModelError("input amplitude, frequency and phase must be finite")
+        if abs(self.amplitude) >= 1:
+            raise ModelError(f"input amplitude {self.amplitude} FS overloads a 1-bit loop")
+
+
+# Decision pairs (previous, new), indexed 2 * (previous > 0) + (new > 0)
+TRANSITIONS = ((-1, -1), (-1, 1), (1, -1), (1, 1))
+
+
+class Stepper:
+    """Clock-to-clock maps of a batch of jobs with equal state size."""
+
+    SLOTS = 3  # segment ends in one clock: up to two DAC switching instants and the next edge
+
+    def __init__(self, jobs):
+        sizes = {job.loop.size for job in jobs}
+        if len(sizes) != 1:
+            raise ModelError("a batch needs one state size")
+        size = sizes.pop()
+        count = len(jobs)
+        self.y2_rows = np.array([job.loop.y2_row() for job in jobs])
+        self.initial = np.array([job.loop.initial(job.amplitude, job.phase) for job in jobs])
+        self.transition = np.zeros((count, size, size))
+        self.offset = np.zeros((count, 4, size))
+
+        # x1 and y2 at every segment end, for the peak swings
+        self.watch = np.zeros((count, 4, self.SLOTS, 2, size))
+        self.watch_offset = np.zeros((count, 4, self.SLOTS, 2))
+
+        for index, job in enumerate(jobs):
+            omega = 2 * np.pi * job.frequency * PERIOD
+            propagate = Propagator(*job.loop.system(omega))
+            rows = np.array([job.loop.x1_row(), job.loop.y2_row()])
+            for kind, (previous, decision) in enumerate(TRANSITIONS):
+                maps = segment_maps(propagate, job.edges.segments(previous, decision))
+                self.offset[index, kind] = maps[-1][1]
+                if kind == 0:
+                    self.transition[index] = maps[-1][0]
+                maps += [maps[-1]] * (self.SLOTS - len(maps))
+                for slot, (transition, offset) in enumerate(maps):
+                    self.watch[index, kind, slot] = rows @ transition
+                    self.watch_offset[index, kind, slot] = rows @ offset
+
+    def run(self, clocks, settle=0, peaks=True):
+        """Decisions (+-1) of every clock, and peak |x1| and |y2| in FS after settle clocks."""
+        count = self.transition.shape[0]
+        rows = np.arange(count)
+        state = self.initial.copy()
+        decisions = np.empty((count, clocks), dtype=np.int8)
+        previous = np.ones(count, dtype=np.int64)
+        peak = np.zeros((count, 2))
+        for clock in range(clocks):
+            sample = np.einsum("bj,bj->b", self.y2_rows, state)
+            decision = np.where(sample >= 0, 1, -1)
+            kind = 2 * (previous > 0) + (decision > 0)
+            if peaks and clock >= settle:
+                watched = np.einsum("bsrj,bj->bsr", self.watch[rows, kind], state) + self.watch_offset[rows, kind]
+                peak = np.maximum(peak, np.max(np.abs(watched), axis=1))
+            state = np.einsum("bij,bj->bi", self.transition, state) + self.offset[rows, kind]
+            decisions[:, clock] = decision
+            previous = decision
+        return decisions, peak[:, 0], peak[:, 1]
+
+
+# CASES AND RESULTS
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    scale: float
+    edges: DacEdges
+
+    @property
+    def delay_label(self):
+        edges = (self.edges.p_rise, self.edges.p_fall, self.edges.n_rise, self.edges.n_fall)
+        if len(set(edges)) == 1:
+            return f"{edges[0] * 1e9:g}"
+        return "/".join(f"{edge * 1e9:g}" for edge in edges)
+
+
+@dataclass(frozen=True)
+class Result:
+    case: Case
+    bits: np.ndarray
+    sqnr_db: float
+    harmonics_dbc: dict
+    x1_peak: float  # V a side
+    y2_peak: float
+
+
+def case(name):
+    if name not in CASES:
+        raise ModelError(f"unknown case {name!r}; cases are {', '.join(CASES)}")
+    scale, delay = CASES[name]
+    return Case(name, scale, DacEdges.single(delay))
+
+
+def grid_cases():
+    return [Case(f"grid_k{scale:.3f}_td{delay * 1e9:g}", scale, DacEdges.single(delay))
+            for scale, delay in itertools.product(GRID_SCALES, GRID_DELAYS)]
+
+
+def all_cases():
+    return [case(name) for name in CASES] + grid_cases()
+
+
+def asymmetry_cases():
+    """The first cut's DAC edges against their mean delay on every edge, at tt and ss."""
+    edges = DacEdges(*ASYMMETRIC_EDGES)
+    cases = []
+    for name in ("tt", "ss"):
+        scale = CASES[name][0]
+        cases.append(Case(f"{name}_asymmetric", scale, edges))
+        cases.append(Case(f"{name}_mean", scale, DacEdges.single(edges.mean)))
+    return cases
+
+
+def signal_bin(points=POINTS, tone=TONE):
+    return spectrum.coherent_bin(points, tone, CLOCK)
+
+
+def simulate(designs, cases, tone=TONE, points=POINTS, settle=SETTLE, amplitude=AMPLITUDE,
+             peaks=True, batch=400):
+    """Results of every design at every case, a list of cases per design."""
+    if points < 1024 or settle < 0:
+        raise ModelError(f"need at least 1024 points and no negative settling, not {points} and {settle}")
+    tone_bin = signal_bin(points, tone)
+    frequency = spectrum.bin_frequency(points, tone_bin, CLOCK)
+    pairs = [(design, item) for design in designs for item in cases]
+    jobs = [Job(design.loop(item.scale), item.edges, amplitude, frequency) for design, item in pairs]
+
+    results = []
+    side = FULL_SCALE / 2
+    for start in range(0, len(jobs), batch):
+        decisions, first, output = Stepper(jobs[start:start + batch]).run(settle + points, settle, peaks)
+        for row, (design, item) in enumerate(pairs[start:start + batch]):
+            bits = decisions[row, settle:]
+            figures = spectrum.analyze(bits.astype(float), tone_bin, clock=CLOCK)
+            results.append(Result(item, bits if peaks else None, figures.sndr_db, figures.harmonics_dbc,
+                                  first[row] * side if peaks else np.nan,
+                                  output[row] * side if peaks else np.nan))
+    return [results[index:index + len(cases)] for index in range(0, len(results), len(cases))]
+
+
+# SWEEP
+
+def worst_by_case(runs):
+    """Lowest SQNR of each case over several runs (one a tone) of one design."""
+    worst = {}
+    for results in runs:
+        for result in results:
+            name = result.case.name
+            worst[name] = min(worst.get(name, np.inf), result.sqnr_db)
+    return worst
+
+
+def score(worst, named=tuple(CASES), corners=CORNERS, target=TARGET_DB):
+    """Rank key of one design from its worst SQNR per case; the largest key wins.
+
+    Every named case holding comes first, then the grid points that hold. Where no
+    design holds every named case, designs whose corners hold come first, then the
+    best worst named case.
+    """
+    missing = [name for name in named if name not in worst]
+    if missing or not set(corners) <= set(named):
+        raise ModelError(f"cases missing from the results: {', '.join(missing) or ', '.join(corners)}")
+    if any(not np.isfinite(value) for value in worst.values()):
+        raise ModelError("non-finite SQNR")
+    holds = all(worst[name] >= target for name in named)
+    grid = sum(value >= target for name, value in worst.items() if name not in named)
+    corners_hold = all(worst[name] >= target for name in corners)
+    lowest = min(worst[name] for name in named)
+    return (holds, grid if holds else 0, corners_hold, lowest, grid)
+
+
+def choose(designs, worsts, named=tuple(CASES), corners=CORNERS, target=TARGET_DB):
+    if not designs or len(designs) != len(worsts):
+        raise ModelError("need one set of results per design")
+    keys = [score(worst, named, corners, target) for worst in worsts]
+    best = max(range(len(designs)), key=lambda index: keys[index])
+    return designs[best], keys[best]
+
+
+def sweep_designs(cz=CZ):
+    return [Design(ratio=ratio, tau_z=tau_z, cz=cz, resonator=resonator)
+            for ratio, tau_z, resonator in itertools.product(SWEEP_RATIOS, SWEEP_TAU_Z, SWEEP_RESONATORS)]
+
+
+# COMMAND LINE
+
+def _design_line(design):
+    parts = design.components()
+    rg = f"{parts['Rg'] / 1e6:.2f} Mohm" if np.isfinite(parts["Rg"]) else "none"
+    return (f"r {design.ratio:g}, tau_z {design.tau_z:g}, Cz {design.cz * 1e12:g} pF, g {design.resonator:g}: "
+            f"Rd2 {parts['Rd2'] / 1e6:.3f} Mohm, Rz {parts['Rz'] / 1e3:.1f} kohm, Rg {rg}, "
+            f"Rz Cz {parts['Rz'] * parts['Cz'] * 1e9:.1f} ns")
+
+
+def _tone_label(tone, points):
+    tone_bin = signal_bin(points, tone)
+    return f"bin {tone_bin}, {spectrum.bin_frequency(points, tone_bin, CLOCK) / 1e3:.2f} kHz"
+
+
+def _cases(design, cases, points, out):
+    main = simulate([design], cases, TONE, points)[0]
+    low = simulate([design], cases, LOW_TONE, points, peaks=False)[0]
+    print(_design_line(design), file=out)
+    print(f"SQNR at {AMPLITUDE:g} FS, {points} points: main tone {_tone_label(TONE, points)}, "
+          f"low tone {_tone_label(LOW_TONE, points)}; peaks are V a side at the main tone", file=out)
+    print(f"{'case':<22} {'k':>6} {'td ns':>20} {'SQNR dB':>8} {'low dB':>7} {'x1 V':>7} {'y2 V':>7}", file=out)
+    for result, other in zip(main, low):
+        item = result.case
+        print(f"{item.name:<22} {item.scale:6.3f} {item.delay_label:>20} {result.sqnr_db:8.2f} "
+              f"{other.sqnr_db:7.2f} {result.x1_peak:7.4f} {result.y2_peak:7.4f}", file=out)
+
+
+def _asymmetry(design, points, out):
+    results = simulate([design], asymmetry_cases(), TONE, points)[0]
+    print(_design_line(design), file=out)
+    print(f"edges P rise/P fall/N rise/N fall, {_tone_label(TONE, points)}", file=out)
+    print(f"{'case':<22} {'k':>6} {'td ns':>20} {'SQNR dB':>8} {'HD2 dBc':>8}", file=out)
+    for result in results:
+        item = result.case
+        second = result.harmonics_dbc.get(2, float("nan"))
+        print(f"{item.name:<22} {item.scale:6.3f} {item.delay_label:>20} {result.sqnr_db:8.2f} {second:8.1f}",
+              file=out)
+
+
+def _sweep(cz, points, out):
+    designs = sweep_designs(cz)
+    cases = all_cases()
+    runs = [simulate(designs, cases, tone, points, peaks=False) for tone in (TONE, LOW_TONE)]
+    worsts = [worst_by_case([run[index] for run in runs]) for index in range(len(designs))]
+    named = tuple(CASES)
+    print(f"lowest SQNR over the main and low tones, {points} points; grid counts points at {TARGET_DB:g} dB "
+          f"or more of {len(cases) - len(named)}", file=out)
+    print(f"{'r':>5} {'tau_z':>6} {'g':>8} {'grid':>5}  " + " ".join(f"{name:>10}" for name in named), file=out)
+    for design, worst in zip(designs, worsts):
+        print(f"{design.ratio:5.2f} {design.tau_z:6.2f} {design.resonator:8.1e} {score(worst)[4]:5d}  "
+              + " ".join(f"{worst[name]:10.2f}" for name in named), file=out)
+    best, key = choose(designs, worsts)
+    verdict = "every named case holds" if key[0] else (
+        f"not every named case holds, corners {'hold' if key[2] else 'fail'}, lowest named {key[3]:.2f} dB")
+    print(f"best: {_design_line(best)}; {verdict}; {key[4]} grid points hold", file=out)
+
+
+def main(argv=None, out=sys.stdout):
+    parser = argparse.ArgumentParser(prog="python3 -m stedra.model",
+                                     description="SQNR of the ideal CT loop for a -6 dBFS sine")
+    parser.add_argument("command", nargs="?", default="cases", choices=("cases", "sweep", "asymmetry"))
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--ratio", type=float, default=RATIO)
+    parser.add_argument("--tau-z", type=float, default=TAU_Z)
+    parser.add_argument("--cz", type=float, default=CZ * 1e12, help="pF")
+    parser.add_argument("--resonator", type=float, default=RESONATOR)
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parser.parse_args(argv)
+    design = Design(args.ratio, args.tau_z, args.cz * 1e-12, args.resonator)
+
+    if args.command == "cases":
+        cases = [case(name) for name in args.case] if args.case else all_cases()
+        _cases(design, cases, args.points, out)
+    elif args.command == "asymmetry":
+        _asymmetry(design, args.points, out)
+    else:
+        _sweep(args.cz * 1e-12, args.points, out)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
