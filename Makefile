@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt spectrum spectrum-accuracy crossings signoff pending clean
+.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep spectrum spectrum-accuracy crossings signoff pending clean
 
 all: sequencer
 
@@ -58,6 +58,13 @@ crossings: sequencer
 			$(PYTHON) scripts/crossing.py $$bench $$case || status=1; \
 		done; \
 	done; exit $$status
+
+# IDEAL LOOP
+loop-sqnr:
+	$(PYTHON) -m stedra.model cases
+
+loop-sweep:
+	$(PYTHON) -m stedra.model sweep
 
 # SIGN-OFF
 signoff: sequencer
