@@ -8,6 +8,9 @@
 * The record is set on the command line: clocks, the signal's bin in it, the clocks left for
 * settling after INT_RUN, and the transient's reltol and largest step.
 .param fin={bin * 10e6 / clocks}
+.csparam clocks={clocks}
+.csparam bin={bin}
+.csparam settle={settle}
 .csparam rtol={rtol}
 .csparam tmax={tmax}
 .csparam tstop={2.4u + (settle + clocks + 2) * 100n}

@@ -7,14 +7,14 @@ xbias ibias vbp vbn vcm bias_en bias_en_n avdd vss cvb_bias
 * a1 = T/(R1 C1) = 0.08 with 200 kohm and 6.3 pF
 xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
-* a2 = 0.5 with 300 kohm and 0.67 pF, b2 = 0.063 with 2.36 Mohm, r = b2/(a1 a2) = 1.6
-* tau_z = Rz C2 / T = 0.3 with 44.8 kohm
+* a2 = 0.5 with 300 kohm and 0.67 pF, b2 = 0.079 with 1.89 Mohm, r = b2/(a1 a2) = 2.0
+* tau_z = Rz C2 / T = 0.25 with 37.3 kohm, and Cz = 0.1 pF across Rz
 xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn vcm cm_en_n int_run_n avdd vss integrator2
-+ rin_l=300.58 arm_l=149.79 mid_l=20.94 rz_l=44.06 cz_w=7.1 cint_w=18.3
++ rin_l=300.58 arm_l=149.79 mid_l=27.48 rz_l=36.52 cz_w=7.0 cint_w=18.3
 
 * RESONATOR
-* g = T/(Rg C1) = 1.6e-3 with 9.9 Mohm
-xres x2p x2n s1p s1n vss resonator arm_l=124.66 mid_l=252.3
+* g = T/(Rg C1) = 1.0e-3 with 15.9 Mohm
+xres x2p x2n s1p s1n vss resonator arm_l=124.66 mid_l=143.96
 
 * QUANTIZER AND FEEDBACK
 xcmp x2p x2n clk cmp_en d d_n avdd vss comparator
