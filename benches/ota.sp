@@ -51,14 +51,17 @@ rnext_n outn vcm_src 1t
 
 * SECOND OTA
 * It loads the bias like the second integrator and doubles as the CM loop-break copy.
-* Its sense gate is driven from vcm_test, so its CM loop is open between the average and the gate.
-vcm_test vcm_test_src 0 dc 0.55 ac 1
+* The CM integrator needs its loop closed at DC, so the 1 GH path joins the average to the sense
+* gate and vcm_test drives the gate above 1 Hz. Its loads are 2 pF only, not the integrator's.
+vcm_test vcm_test_src 0 dc 0 ac 1
 rcm_test vcm_test_src vcm_test 100
+ccm_test vcm_test cmg2 1
+lcm2 cms2 cmg2 1g
 ldc2_p outn2 inp2 1g
 ldc2_n outp2 inn2 1g
 cgnd2_p inp2 0 1
 cgnd2_n inn2 0 1
-xota2 inp2 inn2 outp2 outn2 cms2 vcm_test vbp vbn vcm cm_en_n avdd 0 ota
+xota2 inp2 inn2 outp2 outn2 cms2 cmg2 vbp vbn vcm cm_en_n avdd 0 ota
 cload2_p outp2 0 2p
 cload2_n outn2 0 2p
 
@@ -71,7 +74,6 @@ let iavdd_ua = -i(vavdd)*1e6
 let ibias_ua = i(vibias)*1e6
 let vout_cm_v = 0.5*(v(outp)+v(outn))
 let vcm_err_mv = (vout_cm_v - v(vcm))*1000
-let vout_cm_open_v = 0.5*(v(outp2)+v(outn2))
 let vdl_v = v(xota.vdl)
 let vsl_v = v(xota.vsl)
 let header_vds_v = v(avdd) - v(xota.vdl)
@@ -95,7 +97,6 @@ echo "iavdd_ua = $&iavdd_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vout_cm_v = $&vout_cm_v"
 echo "vcm_err_mv = $&vcm_err_mv"
-echo "vout_cm_open_v = $&vout_cm_open_v"
 echo "vdl_v = $&vdl_v"
 echo "vsl_v = $&vsl_v"
 echo "header_vds_v = $&header_vds_v"
@@ -106,7 +107,7 @@ let adiff = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adiff_db = db(adiff)
 let adiff_ph = 180/pi*cph(adiff)
 let gain_db = adiff_db[0]
-let lcm = -v(cms2)/v(vcm_test)
+let lcm = -v(cms2)/v(cmg2)
 let lcm_db = db(lcm)
 let lcm_ph = 180/pi*cph(lcm)
 let cm_dc_db = lcm_db[0]

@@ -43,7 +43,7 @@ option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
-tran 1n 3.8u 0 2n
+tran 1n 6u 0 2n
 wrdata wakeup.txt v(pd) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 .endc
 .end

@@ -3,22 +3,41 @@
 * DTMOS INVERTERS
 * inp drives outn and inn drives outp. Each body is tied to its own gate.
 xmnp outn inp vsl inp sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ 8 uA near VGS 0.36 V, L 1.5 keeps 34 dB at ff and 70 C
-xmpp outn inp vdl inp sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ 8 uA near VSG 0.44 V at ss and 0 C, under the 0.45 V forward-bias limit
+xmpp outn inp vdl inp sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9 $ 4 uA at VSG 0.42 V at ss and 0 C, which keeps ugbw near 15 MHz there
 xmnn outp inn vsl inn sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ matched to xmnp
-xmpn outp inn vdl inn sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ matched to xmpp
+xmpn outp inn vdl inn sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9 $ matched to xmpp
 
 * CVB CLAMP
-* The header is a short device because pfet_01v8 needs about 0.9 V of VSG for 16 uA at ss with 1 um.
-xmhead vdl vbp avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 uA in triode at ss, L 0.25 for ff leakage with the gate at AVDD
-xmfoot vsl vbn vft vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 $ 16 uA at VGS 0.72 V, ss
+* At ss the replica cannot reach its current and turns the header fully on. The IR drop of
+* xrhead then sets the current, and it keeps the PMOS forward bias near 0.42 V.
+xmhead vdh vbp avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 uA in triode at tt, L 0.25 for ff leakage with the gate at AVDD
+xrhead vdh vdl vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.9 kohm, 75 mV at ss with about 8 uA
+xmfoot vsl vbn vft vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 14 of 16 footer fingers on the replica gate, 1 uA each at tt
+xmtrim vsl vbl vft vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers on the integrator, a 12% trim range
 
-* CMFB
-xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ about 3 kohm at ss, triode
+* CMFB SENSE
+xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 25 mV across it at ss and 10 mV at ff, triode at every corner
 xmhold cmg cm_en_n vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the sense gate to VCM while CM_EN is low
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ 1 Mohm, keeps the in-place gain
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ matched to xrsp
 xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, holds CMS on the output average above 1 MHz
 xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to xcsp
+xccm cms vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, common-mode load only, cuts the comparator kickback at ff
+
+* CM INTEGRATOR
+* A symmetric OTA in weak inversion compares the sense gate with VCM and integrates onto the trim
+* gate. Both of its outputs sit near a footer VGS, so its systematic offset stays under 1 mV.
+xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.7 uA at tt from the footer gate, off in power-down
+xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for about 1 mV of offset
+xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmeas
+xmlds eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, mismatch refers to the input one to one
+xmldr ear ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmlds
+xmlos vbl eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources into the trim gate when CMS is high
+xmlor emr ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmlos
+xmnmd emr emr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a footer VGS, like the trim gate
+xmnmo vbl emr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmnmd
+xcint vbl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, integral path crosses near 1 MHz
+xmpre vbl cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the trim gate to VBN while CM_EN is low, and pulls it off in power-down
 
 * WELL DIODES
 * The kit has no n-well to substrate model, so ps2dn stands in for every n-well.
@@ -28,14 +47,16 @@ xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to xcsp
 cdpwp inp avdd 110f $ p-well of xmnp, 320 um2 and 72 um
 cdpwn inn avdd 110f $ p-well of xmnn
 xddnw vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=960 perim=130 $ deep n-well under both p-wells
-xdnwp vss inp sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72 $ n-well of xmpp
-xdnwn vss inn sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72 $ n-well of xmpn
-xdnwh vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=57 perim=37 $ n-well of xmhead
+xdnwp vss inp sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=90 $ n-well of xmpp
+xdnwn vss inn sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=90 $ n-well of xmpn
+xdnwh vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=50 $ n-well of xmhead and the integrator loads
 
 * WIRE ESTIMATES
 cwvdl vdl vss 6f
+cwvdh vdh vss 3f
 cwvsl vsl vss 6f
 cwvft vft vss 3f
 cwcms cms vss 3f
+cwvbl vbl vss 3f
 
 .ends ota

@@ -1,0 +1,50 @@
+* STEDRA wake-up from PD release, zero input at an input common mode of incm
+.include benches/fixtures.spice
+.include circuits/integrator.spice
+.include circuits/stedra.spice
+.include build/sequencer/sequencer.spice
+
+* SUPPLIES AND REFERENCES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrail rail 0 1.8
+xbias ibias_src rail 0 bench_ibias
+vmibias ibias_src ibias 0
+vvrefp vrefp_src 0 0.85
+vvrefn vrefn_src 0 0.25
+vvcm vcm_src 0 0.55
+rrefp vrefp_src vrefp 20
+rrefn vrefn_src vrefn 20
+rvcm vcm_src vcm 1k
+
+* INPUT AT ZERO, COMMON MODE OFF VCM
+* incm comes from the row that runs this bench, VCM - 25 mV and VCM + 25 mV.
+vinp inp_level 0 {incm}
+vinn inn_level 0 {incm}
+xsrcp inp inp_level bench_source
+xsrcn inn inn_level bench_source
+
+* CLOCK AND POWER-DOWN
+* PD is released at 0.333 us, a third into a clock period, since it is asynchronous
+vclk clk_src 0 pulse(0 {dvdd} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {dvdd} 333n {dvdd} 334n 0)
+rpd pd_src pd 50
+
+* MACRO
+xdut inp inn vrefp vrefn vcm ibias clk pd dout ready avdd dvdd 0 stedra
+cdout dout 0 20f
+cready ready 0 20f
+
+.control
+set num_threads=1
+* The sequencer's flip-flops see 1 ns clock edges, and at the default reltol a
+* flip-flop can resolve its slow edge wrongly at ff (count 10 went to 15).
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
+tran 1n 6u 0 2n
+wrdata wakeup.txt v(pd) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
+.endc
+.end
