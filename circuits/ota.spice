@@ -16,7 +16,7 @@ xmfoot vsl vbn vft vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=14 ad=2.03 as=2.32 pd
 xmtrim vsl vbl vft vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers on the integrator, a 12% trim range
 
 * CMFB SENSE
-xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 25 mV across it at ss and 10 mV at ff, triode at every corner
+xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 27 mV across it at ss and 9 mV at ff, triode at every corner
 xmhold cmg cm_en_n vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the sense gate to VCM while CM_EN is low
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ 1 Mohm, keeps the in-place gain
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ matched to xrsp
