@@ -41,43 +41,82 @@ xsr_bpb q_n q sr_b avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 
 * RETIMING DELAY
 * The strobe is the gated clock delayed by an RC ramp, so it never depends on the input.
-xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 250 kOhm load, tiny current
-xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 250 kOhm load, on in power-down
-xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm, tau about 13 ns
+xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 180 kOhm load, tiny current
+xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 180 kOhm load, on in power-down
+xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kOhm, strobe 5.3 ns past the 1 mV decision at ff
 xdly_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 xslow_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits crowbar on the slow ramp
 xslow_p late ramp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt trips near mid-rail at ss, long L for ff leakage
 xstb_nn strobe_n late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge
 xstb_np strobe_n late avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens the edge, on in power-down
-xstb_pn strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four flip-flop gates
-xstb_pp strobe strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four flip-flop gates, off in power-down
+xstb_pn strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flip-flop gates
+xstb_pp strobe strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flip-flop gates, off in power-down
 
-* RETIMING FLIP-FLOP
-* master, transparent while strobe is low
-xms_tn master strobe_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xms_tp master strobe q avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xms_in master_n master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xms_ip master_n master avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xms_fn master master_n ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xms_fnc ms_fn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
-xms_fp master master_n ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xms_fpc ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+* RETIMING FLIP-FLOPS
+* d and d_n come from two identical flip-flops on q and q_n, so that each has the same delay in both
+* directions and the DAC halves switch as mirror images. Deriving d_n from d's slave would delay it by
+* one inverter in one direction only.
 
-* slave, transparent while strobe is high
-xsl_tn slave strobe master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xsl_tp slave strobe_n master_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xsl_in slave_n slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsl_ip slave_n slave avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsl_fn slave slave_n sl_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xsl_fnc sl_fn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
-xsl_fp slave slave_n sl_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xsl_fpc sl_fp strobe avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+* d master, transparent while strobe is low
+xd_ms_tn d_master strobe_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xd_ms_tp d_master strobe q avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xd_ms_in d_master_n d_master vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the slave pass gate
+xd_ms_ip d_master_n d_master avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ standard PMOS is near threshold at ss, wide for mismatch of the d edge
+xd_ms_fn d_master d_master_n d_ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xd_ms_fnc d_ms_fn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+xd_ms_fp d_master d_master_n d_ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xd_ms_fpc d_ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+
+* d slave, transparent while strobe is high
+xd_sl_tn d_slave strobe d_master_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the falling slave edge
+xd_sl_tp d_slave strobe_n d_master_n avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ passes the rising slave edge, wide for mismatch at ss
+xd_sl_in d_slave_n d_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xd_sl_ip d_slave_n d_slave avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xd_sl_fn d_slave d_slave_n d_sl_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xd_sl_fnc d_sl_fn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+xd_sl_fp d_slave d_slave_n d_sl_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xd_sl_fpc d_sl_fp strobe avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+
+* d_n master, a copy of the d master on q_n
+xdn_ms_tn d_n_master strobe_n q_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_tn
+xdn_ms_tp d_n_master strobe q_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_tp
+xdn_ms_in d_n_master_n d_n_master vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to xd_ms_in
+xdn_ms_ip d_n_master_n d_n_master avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matched to xd_ms_ip
+xdn_ms_fn d_n_master d_n_master_n dn_ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fn
+xdn_ms_fnc dn_ms_fn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fnc
+xdn_ms_fp d_n_master d_n_master_n dn_ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fp
+xdn_ms_fpc dn_ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fpc
+
+* d_n slave
+xdn_sl_tn d_n_slave strobe d_n_master_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xd_sl_tn
+xdn_sl_tp d_n_slave strobe_n d_n_master_n avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matched to xd_sl_tp
+xdn_sl_in d_n_slave_n d_n_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_in
+xdn_sl_ip d_n_slave_n d_n_slave avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_ip
+xdn_sl_fn d_n_slave d_n_slave_n dn_sl_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fn
+xdn_sl_fnc dn_sl_fn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fnc
+xdn_sl_fp d_n_slave d_n_slave_n dn_sl_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fp
+xdn_sl_fpc dn_sl_fp strobe avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fpc
+
+* START-UP STATE
+* Both flip-flops are cleared while CMP_EN is low, so that d and d_n are complementary from the
+* first strobe on. Each slave node carries one reset drain, active or dummy, to keep the pair alike.
+xhold_n hold cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xhold_p hold cmp_en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at DVDD in operation, off
+xd_rst d_slave_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d low, outruns xd_sl_ip
+xd_rst_dummy d_slave vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xdn_rst
+xdn_rst d_n_slave hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d_n high
+xdn_rst_dummy d_n_slave_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xd_rst
 
 * OUTPUT BUFFERS
-xout_dn d slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ DAC driver and level shifter inputs, about 20 fF
-xout_dp d slave avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ balances xout_dn at ss
-xout_bn d_n slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xout_dn
-xout_bp d_n slave_n avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to xout_dp
+xout_dn d d_slave vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ DAC and level shifter inputs, about 25 fF
+xout_dp d d_slave avdd avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ balances xout_dn at ss, wide for mismatch
+xout_bn d_n d_n_slave vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to xout_dn
+xout_bp d_n d_n_slave avdd avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matched to xout_dp
+
+* LEVEL SHIFTER DUMMY
+* The level shifter hangs on d only. A copy of its input inverter on d_n gives both outputs one load.
+xdum_n d_n_dummy d_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to the level shifter's xinv_n
+xdum_p d_n_dummy d_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to the level shifter's xinv_p
 
 * WIRE ESTIMATES
 cw_clock clock vss 5f $ wire estimate
@@ -90,9 +129,11 @@ cw_set_out set vss 1f $ wire estimate
 cw_reset_out reset vss 1f $ wire estimate
 cw_q q vss 2f $ wire estimate
 cw_q_n q_n vss 2f $ wire estimate
+cw_hold hold vss 2f $ wire estimate
 cw_ramp ramp vss 2f $ wire estimate
 cw_strobe strobe vss 3f $ wire estimate
 cw_strobe_n strobe_n vss 3f $ wire estimate
 cw_d d vss 5f $ wire estimate
 cw_d_n d_n vss 5f $ wire estimate
+cw_d_n_dummy d_n_dummy vss 1f $ as the level shifter's a_n
 .ends comparator
