@@ -35,7 +35,7 @@ cwon outn vss 20f
 .ends integrator
 
 .subckt integrator2 inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
-+ rin_l=300.58 arm_l=149.79 mid_l=27.48 rz_l=36.52 cz_w=7.0 cint_w=18.3
++ rin_l=300.58 arm_l=149.79 mid_l=24.16 rz_l=30.49 cz_w=7.0 cint_w=18.3
 * The second integrator, with Rd2 as a T network and the direct path Rz in series with C2.
 * Resistor lengths are for w=0.35 res_high_po, as above.
 
@@ -73,10 +73,10 @@ cwzp zp vss 5f
 cwzn zn vss 5f
 .ends integrator2
 
-.subckt dac2_network dacp dacn sp sn vss arm_l=149.79 mid_l=27.48
-* Rd2 as a T network: two 150 kohm arms a side and a 28.3 kohm middle (14.2 kohm to the
-* differential ground) make 1.89 Mohm of transresistance from short strips. A single 1.9 Mohm
-* strip would be an RC line of several hundred ns.
+.subckt dac2_network dacp dacn sp sn vss arm_l=149.79 mid_l=24.16
+* Rd2 as a T network: two 150 kohm arms a side and a 25 kohm middle (12.5 kohm to the
+* differential ground) make 2.1 Mohm of transresistance from short strips. A single 2.1 Mohm
+* strip is an RC line of several hundred ns.
 xrap dacp midp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
 xrbp midp sp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
 xran dacn midn vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}

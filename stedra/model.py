@@ -27,8 +27,8 @@ R2 = 300e3
 C2 = 0.67e-12
 
 # CHOSEN COEFFICIENTS
-RATIO = 2.0  # r = b2 / (a1 a2)
-TAU_Z = 0.25  # Rz C2 / T
+RATIO = 1.8  # r = b2 / (a1 a2)
+TAU_Z = 0.21  # Rz C2 / T
 CZ = 0.1e-12
 RESONATOR = 1.0e-3  # g = T / (Rg C1)
 
@@ -36,15 +36,15 @@ RESONATOR = 1.0e-3  # g = T / (Rg C1)
 # RC product against tt, and the DAC delay after CLK (strobe, flip-flop and drivers).
 # Remeasure the delays whenever the DAC drivers change.
 CASES = {
-    "tt": (1.000, 20e-9),
-    "ss": (1.217, 40e-9),
-    "ff": (0.801, 12.5e-9),
-    "ss_low_rc": (0.746, 40e-9),
-    "ff_high_rc": (1.304, 12.5e-9),
-    "ff_1v045": (0.801, 14e-9),
+    "tt": (1.000, 15.0e-9),
+    "ss": (1.216, 28.7e-9),
+    "ff": (0.801, 9.4e-9),
+    "ss_low_rc": (0.722, 22.4e-9),
+    "ff_high_rc": (1.350, 13.2e-9),
+    "ff_1v045": (0.801, 10.5e-9),
 }
-GRID_SCALES = (0.746, 0.801, 1.0, 1.217, 1.304)
-GRID_DELAYS = (10e-9, 15e-9, 20e-9, 30e-9, 40e-9, 45e-9)
+GRID_SCALES = (0.722, 0.801, 1.0, 1.216, 1.350)
+GRID_DELAYS = (8e-9, 10e-9, 15e-9, 20e-9, 25e-9, 30e-9)
 
 # First cut's DAC1 at ss, mid-scale crossings after CLK: P rise, P fall, N rise, N fall
 ASYMMETRIC_EDGES = (36.3e-9, 39.6e-9, 33.8e-9, 40.4e-9)
@@ -62,9 +62,9 @@ TARGET_DB = 70.0
 CORNERS = ("tt", "ss", "ff")
 
 # SWEEP
-SWEEP_RATIOS = tuple(np.round(np.arange(1.4, 2.45, 0.1), 2))
-SWEEP_TAU_Z = tuple(np.round(np.arange(0.15, 0.67, 0.05), 2))
-SWEEP_RESONATORS = (1.0e-3, 1.2e-3, 1.6e-3)
+SWEEP_RATIOS = tuple(np.round(np.arange(1.5, 2.25, 0.1), 2))
+SWEEP_TAU_Z = tuple(np.round(np.arange(0.15, 0.30, 0.02), 2))
+SWEEP_RESONATORS = (0.9e-3, 1.0e-3, 1.2e-3, 1.6e-3)
 
 
 # LOOP
