@@ -36,7 +36,8 @@ xmlos vbl eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 xmlor emr ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmlos
 xmnmd emr emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ about a footer VGS, like the trim gate (W/L as at 0.42/2); 7.8 um2 because this mirror set most of the offset
 xmnmo vbl emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ matched to xmnmd
-xcint vbl vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF, integral path crosses near 1 MHz, 65 degrees at ff with the larger mirror
+xrint vbl vbz vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm, zero near 1 MHz for phase margin at ff
+xcint vbz vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, integral path
 xmpre vbl cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the trim gate to VBN while CM_EN is low, and pulls it off in power-down
 
 * WELL DIODES
