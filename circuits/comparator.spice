@@ -9,6 +9,12 @@ xgate_pb gate_n cmp_en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xclk_n clock gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds tail and precharge off fast
 xclk_p clock gate_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down, L 0.18 for ff leakage
 
+* INPUT CAPACITORS
+* The pair's kickback is common mode, about 7.5 mV on X2 at each CLK edge, which the wake-up
+* window counts. A capacitor on each input absorbs it. The bottom plate goes to ground.
+xckp inp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF
+xckn inn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ matched to xckp
+
 * STRONGARM LATCH
 xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 uA peak at tt
 xin_p pair_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for 0.55 V common mode, small for kickback

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. The table keeps each
 fault that was shown, how the plan was fixed and which run or test now covers
-it. A second reading of the plan added the retiming case at the end. The
+it. A second reading of the plan added the retiming case, and the review of
+the first circuit added cases 12 to 24. The
 figures in the failing-case column are estimates from that analysis, not
 results of a simulation run; the runs and tests that now cover each case are
 named in the last column.
@@ -108,3 +109,100 @@ named in the last column.
        least 2 ns) from the comparator bench at every corner. The model's
        part, the strobe delay per corner and the retuned r, waits for the
        loop model and stands in the pending file.
+   * - 12
+     - The strobe delays the DAC edges with no compensation. The ideal loop
+       with those delays and each corner's RC product gives 62 to 66 dB
+       SQNR with r = 1.8, short of the SNDR row before any noise.
+     - serious
+     - Direct path Rz in series with C2 (Cz across it) and a resonator Rg,
+       with r, tau_z and g chosen by sweeping the ideal loop over the
+       corners, the crossings and a grid of RC products and delays.
+     - ``make loop-sqnr`` and ``make loop-sweep`` (ideal loop in
+       ``stedra/model.py``), with the known-answer tests in
+       ``tests/test_model.py``. The model's ``sndr`` rows wait for the loop
+       model (pending).
+   * - 13
+     - The CM loop has about 20 dB of DC gain against replica errors of a
+       few percent, so integrator 1's CM ends 30 mV high at ss, 13 mV low at
+       ff and up to 82 mV off in a mismatch sample.
+     - serious
+     - Integral action: an error amplifier on two trim fingers of each
+       footer.
+     - ``wakeup`` and ``wakeup_mismatch`` rows (final CM printed), CM phase
+       margin rows of the stability bench
+   * - 14
+     - Rd2 as one 2.1 MOhm strip is an RC line whose current reaches 32 to
+       48 % of its step by the next sample, which the kit's lumped model
+       hides.
+     - serious
+     - Rd2 as a T network of 150 kOhm arms, the resonator's arms as chains
+       of eight pieces.
+     - ``dac2_next_share`` row (dac2_settle bench), transistor spectrum
+   * - 15
+     - Without Cz the feedback above 1/(2 pi Rz C2) is Rz into the 0.3 to
+       0.5 pF at S2, which costs OTA2 about 30 degrees.
+     - serious
+     - Cz = 0.1 pF across Rz.
+     - ``int2_dm_pm`` row, stability bench with Rz, Cz, the resonator and
+       the comparator as loads
+   * - 16
+     - An input common mode 25 mV off VCM reaches the outputs through the
+       inverters' own CM gain, and the CM settles through C1 slowly enough
+       to leave the window after READY.
+     - serious
+     - As 13, and a wake-up run long enough to see the settled CM.
+     - ``wakeup_input_cm`` row at VCM - 25 mV and + 25 mV (wakeup_incm
+       bench); the wakeup bench runs 6 us and prints the final CM of both
+       integrators
+   * - 17
+     - A 10 MOhm Rg strip lags 40 degrees at 45 kHz, so the notch moves.
+     - minor
+     - Rg as a T network with chained arms, carried by the ideal loop.
+     - ``make loop-sqnr``; the model's ``sndr`` rows (pending)
+   * - 18
+     - The plan's ranges of r and tau_z held failing pairs.
+     - minor
+     - r, tau_z and g swept together over corners and crossings.
+     - ``make loop-sweep``
+   * - 19
+     - The CMFB devices were placed both in the input rows and in rows of
+       their own.
+     - minor
+     - A common-centroid row of their own.
+     - layout LVS of the OTA core (not drawn yet, pending)
+   * - 20
+     - A core-alone UGBW bench biased from ideal gate voltages would not
+       follow IBIAS.
+     - minor
+     - The OTA configuration's bench biases the extracted core from the
+       schematic CVB bias.
+     - ``ota_ugbw`` row of the OTA configuration (not built yet, pending)
+   * - 21
+     - The decks included the standard-cell SPICE by an absolute kit path.
+     - minor
+     - The configuration's ``[spice] include`` with ``$PDK_ROOT``.
+     - CI on a clean clone
+   * - 22
+     - The sequencer's comment put DEC 10 ns after the rising edge, and
+       DEC's margin to the CLK falling edge was nowhere shown.
+     - minor
+     - Comment corrected, margin printed at every corner.
+     - ``dec_margin`` row (comparator bench)
+   * - 23
+     - The forward-bias row held by 7 mV at ss.
+     - minor
+     - Header resistor sets the ss current, so the CM redesign keeps 20 mV
+       or more of margin.
+     - ``dtmos_forward_bias`` row at ss (ota bench)
+   * - 24
+     - The transistor spectrum gave 59.4, 54.4 and 60.5 dB at tt, ss and
+       ff, against 65.7, 63.4 and 65.6 dB for the ideal loop. DAC1's halves
+       had unequal rise-to-fall differences, an even-order error.
+     - serious
+     - Both DACs driven by twin retiming flip-flops with equal loads, the
+       DAC's real edge times put into the ideal loop, the transistor
+       spectrum a make target outside CI with a check of the simulation's
+       accuracy.
+     - ``dac_edge_asymmetry`` row (comparator bench), ``make spectrum`` and
+       ``make spectrum-accuracy`` recorded in the verification notes; the
+       model's ``sndr`` rows (pending)

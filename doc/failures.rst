@@ -89,17 +89,77 @@ At ss, 0 C and 1.045 V the first integrator's output common mode ends 30 mV
 above VCM, and at ff 13 mV below (wakeup bench, ``signoff run`` of
 24 December 2026, schematic). With mismatch the error reaches 82 mV at ff
 (mismatch sample 2 of ``signoff sim signoff/stedra.toml wakeup --corner ff``,
-schematic). This is still open, and the wake-up rows stand in the pending
-list.
+schematic).
 
-*Cause.* At ss the lvt CMFB sense replica has almost no overdrive at a
-0.55 V gate and 0 C. It drops 0.2 V at a third of its current, the footer
-replica's gate climbs to 1.0 V and the PMOS mirror that feeds it runs out of
-headroom. The header and footer of the OTA then ask for different currents,
-and the CM loop can only settle away from VCM. Elsewhere the replicas run
-their inverter devices at 0.8 to 0.9 V of VDS while the OTA's run at 0.36 to
-0.44 V, so the two replicas disagree by a few percent, which the CM loop sees
-as an offset. A sense device four times wider fixes ss (3 mV) but cuts the
-CM loop gain at tt and ff, where the error then grows past 30 mV, and an lvt
-footer leaves ss unchanged (OTA bench, variants run at each corner,
-schematic; the variants are not committed).
+*Cause.* The CM loop had no integral action and about 20 dB of DC gain, and
+the footer and header currents were set open loop by replicas that ran at a
+different operating point from the OTA. At ss the lvt sense replica had
+almost no overdrive at 0 C, so the loop settled wherever the header and
+footer currents balanced. Removing the CM error alone raised the PMOS
+forward bias at ss to 0.451 V, because the header was then almost fully on.
+
+*Fix.* A weak-inversion error amplifier compares the sense gate with VCM and
+integrates onto two of the sixteen footer fingers, and the triode sense
+device was widened to stay in triode at every corner. A 6.9 kOhm resistor
+under the header sets the current at ss, which holds the forward bias at
+0.42 V. VBN now comes from a copy of the header stack. The final common mode
+is within 0.4 mV of VCM at tt, ss and ff (wakeup bench, schematic).
+
+Offset of the common-mode integrator
+------------------------------------
+
+With the integrator in place, the OTA bench's output common mode still lay
+between -11.1 and +7.9 mV of VCM over its ten mismatch samples at tt
+(``signoff sim signoff/stedra.toml ota --corner tt``, schematic), and the
+wake-up samples ended up to 13.5 mV away.
+
+*Cause.* The error amplifier's NMOS mirror was 0.42/2 um. Its threshold
+mismatch reaches the output as an input offset of the amplifier, and the
+amplifier's offset is the CM error. Resizing one group of devices at a time
+showed the mirror as the largest part.
+
+*Fix.* The mirror is 1.3/6 um, the same W/L, so its VGS still matches the
+trim gate. The OTA bench's spread fell to -4.6 to +2.9 mV. The larger mirror
+adds a pole, which cost CM phase margin at ff (56.6 degrees on integrator 2),
+so the integrating capacitor was given a series resistor (400 kOhm with
+0.4 pF, a zero near 1 MHz), which keeps 62 degrees there (stability bench,
+schematic).
+
+DAC halves with unequal rise-to-fall differences
+------------------------------------------------
+
+At ss the first DAC1's P output crossed mid-scale 36.3 ns (rise) and 39.6 ns
+(fall) after CLK, and its N output 33.8 and 40.4 ns. Each transition left a
+differential charge that depended on its direction, an even-order error that
+held the transistor spectrum at 54.4 dB at ss with HD2 near -54 dBc
+(comparator bench and transistor spectrum, schematic). The ideal loop given
+those four edge times and the ss RC product gives 50.2 dB, against 70.2 dB
+with their mean delay on every edge (``python3 -m stedra.model asymmetry``
+with the final coefficients, model).
+
+*Cause.* d_n was taken from d's slave through one more inverter, so it
+lagged d in one direction only, and d carried the level shifter while d_n
+did not.
+
+*Fix.* Two identical retiming flip-flops make d and d_n, both cleared while
+CMP_EN is low, and a copy of the level shifter's input inverter loads d_n.
+The DAC logic was widened, which also shortens the loop delay to 15.0, 28.7
+and 9.4 ns at tt, ss and ff. The ``dac_edge_asymmetry`` row reads 0.002,
+0.011 and 0.0003 ns (comparator bench, schematic). Over 20 mismatch samples
+at ss it is 0.27 ns rms and 0.38 ns at worst, which is not a row.
+
+Distributed delay of Rd2
+------------------------
+
+With Rd2 as one 2.1 MOhm strip instanced as a 12-piece chain, the transistor
+spectrum at tt fell from 59.4 to 57.8 dB, and the strip's current reached
+only 32 to 48 % of its step by the next sample.
+
+*Cause.* A 2.1 MOhm strip of res_high_po is an RC line of about 670 ns. The
+kit's model lumps its substrate capacitance at the ends, so a single
+instance showed no delay at all.
+
+*Fix.* Rd2 is a differential T network of four 150 kOhm arms and a
+25 kOhm middle, and the resonator's 1 MOhm arms are chains of eight pieces.
+The ``dac2_next_share`` row reads 100 % of the step 60 ns after the edge at
+every corner (dac2_settle bench, schematic).

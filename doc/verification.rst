@@ -1,0 +1,93 @@
+Verification outside CI
+=======================
+
+These notes keep the runs that CI does not make, because they take too long
+or need a case that signoff's corners do not hold. Each figure names the run
+that made it and says whether it comes from the model or the schematic.
+
+Ideal loop
+----------
+
+The ideal continuous-time loop (``stedra/model.py``) advances both
+integrators, the direct path Rz with Cz and the resonator exactly over each
+clock, in segments split at the DAC edges. It takes each case's RC product
+against tt and its DAC delay, the mean of DAC1's four mid-scale crossings
+after CLK from the comparator bench. The crossings' RC products come from a
+200 kOhm res_high_po and a 56.1 um MIM square simulated with the crossing
+runner's model files (below), and their delays from the comparator bench run
+at those crossings.
+
+We chose r = 1.8, tau_z = 0.21, Cz = 0.1 pF and g = 1.0e-3 with
+``make loop-sweep``, which ran 256 designs (r 1.5 to 2.2, tau_z 0.15 to
+0.29, g 0.9e-3 to 1.6e-3) at every case below and on a grid of five RC
+products and six delays, at two tones, and kept the design with the best
+worst case among those whose corners hold 70 dB. At tt this is Rd2 =
+2.10 MOhm, Rz = 31.3 kOhm and Rg = 15.9 MOhm. ``make loop-sqnr`` gives, for
+a 0.5 FS sine over 65536 clocks (model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - RC product
+     - DAC delay (ns)
+     - SQNR, 30.4 kHz (dB)
+     - SQNR, 24.9 kHz (dB)
+     - x1 / y2 peak (V a side)
+   * - tt
+     - 1.000
+     - 15.0
+     - 73.65
+     - 70.87
+     - 0.055 / 0.051
+   * - ss
+     - 1.216
+     - 28.7
+     - 72.13
+     - 71.08
+     - 0.048 / 0.042
+   * - ff
+     - 0.801
+     - 9.4
+     - 75.37
+     - 73.78
+     - 0.070 / 0.067
+   * - ss devices, low R and C
+     - 0.722
+     - 22.4
+     - 70.12
+     - 69.53
+     - 0.101 / 0.156
+   * - ff devices, high R and C
+     - 1.350
+     - 13.2
+     - 69.46
+     - 69.79
+     - 0.044 / 0.037
+   * - ff at 1.045 V
+     - 0.801
+     - 10.5
+     - 74.36
+     - 73.26
+     - 0.070 / 0.070
+
+Every corner holds 70 dB, but the two crossings of passives against
+transistors fall 0.5 dB short, and 16 of the 30 grid points hold at both
+tones. This is the third recorded attempt:
+
+- The plan's values (r = 1.6, tau_z = 0.3, g = 1.6e-3) with the first
+  cut's delays (20, 40 and 12.5 ns) gave 61.5 dB with ss devices and low R
+  and C, where y2 swung 0.25 V a side.
+- A sweep of r, tau_z and g over those delays gave at best 66.6 dB at the
+  crossings, with r = 2.0, tau_z = 0.25 and g = 1.0e-3.
+- With the symmetric DAC's shorter delays and the crossings' own delays and
+  RC products, the best worst case is 69.46 dB (table above).
+
+The limit comes from the loop itself. A 1-bit loop is blind to the scale of
+its filter, so what sets its noise transfer function is r times the RC
+product, tau_z times the RC product and the delay over the period. The RC
+product spans 0.72 to 1.35 across the crossings, a factor of 1.87 in the
+effective r, and the slow transistors, which bring the longest delay, meet
+the smallest RC product. A second-order 1-bit loop at OSR 64 peaks near
+74 dB, so no single set of r, tau_z and g keeps 70 dB over that span. The
+corners, which the specification's rows name, hold with 0.9 dB or more.
