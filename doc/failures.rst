@@ -163,3 +163,26 @@ instance showed no delay at all.
 25 kOhm middle, and the resonator's 1 MOhm arms are chains of eight pieces.
 The ``dac2_next_share`` row reads 100 % of the step 60 ns after the edge at
 every corner (dac2_settle bench, schematic).
+
+Slow common-mode settling at ss
+-------------------------------
+
+This one is still open. At ss the output common mode settles 2.8 us after
+the PD falling edge (wakeup bench, schematic), and 5.2 us with the input common
+mode at VCM - 25 mV (wakeup_incm bench, schematic), against 2 us. With
+the passives at their low corner the figure is 5.5 us (``make crossings``,
+schematic). At tt and ff the same runs give 1.6 to 1.8 us.
+
+*Cause.* At ss the header resistor, not the footer, sets the inverters'
+current, so the two trim fingers move the output common mode only weakly.
+The integral loop then crosses at 0.4 MHz at ss against 2.5 to 3.3 MHz at ff
+(stability bench), and in the VCM - 25 mV run the trim gate of integrator 1
+was still climbing, from 0.47 V to 0.79 V, between 1.5 and 5.7 us, while the
+common mode sat 10 to 13 mV high (a copy of that run with the trim gates
+saved, schematic). A faster integrator costs the CM phase margin at ff,
+where the same gain is eight times larger: 0.3 pF with 500 kOhm gave 2.5 us
+at ss but 51 degrees at ff (stability bench, schematic).
+
+*Fix still to make.* The integral gain must track the plant across corners,
+for example with the error amplifier's tail taken from the IBIAS mirror
+rather than from VBN, and a wider trim range at ss.

@@ -74,11 +74,13 @@ def figures(text):
 def run(config, bench, case, root):
     base, old, new = CASES[case]
     base_dir = root / f"{bench}-{base}"
+    # signoff sim also exits non-zero when a row misses at the base corner, which does not stop
+    # the crossing, so the base run is judged by the deck it leaves.
     subprocess.run(["signoff", "sim", config, bench, "--corner", base, "--samples", "0",
-                    "--out", str(base_dir)], check=True)
+                    "--out", str(base_dir)])
     source = base_dir / "spec" / bench / base
-    if not (source / "run.sp").is_file():
-        raise CrossingError(f"no run.sp under {source}")
+    if not (source / "run.sp").is_file() or not (source / "cells.spice").is_file():
+        raise CrossingError(f"no run.sp and cells.spice under {source}")
 
     folder = root / f"{bench}-{case}"
     shutil.rmtree(folder, ignore_errors=True)
@@ -126,7 +128,7 @@ def main():
     args = parser.parse_args()
     try:
         run(args.config, args.bench, args.case, Path(args.out))
-    except (CrossingError, subprocess.CalledProcessError) as error:
+    except CrossingError as error:
         sys.exit(f"crossing: {error}")
 
 

@@ -38,20 +38,11 @@ The OTA rows also hold over ten mismatch samples at tt (gain from 37.7 dB, UGBW 
 
 At ss and ff the first integrator's output common mode ends 30 mV above and 13 mV below VCM, two of five mismatch samples at tt end 17 and 19 mV away, and two more settle only after 3.4 and 2.2 us, so the wake-up rows are open. The SNDR rows wait for the loop model. The last two rows are the project's own and guard the retiming of the DAC edges.
 
-### Ideal loop
+### Ideal loop and transistor spectrum
 
-The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and DAC delay. Its SQNR for a -6 dBFS sine over 65536 clocks comes from `make loop-sqnr`. These are model figures with ideal OTAs and no noise, for r = 2.0, tau_z = 0.25 (Rd2 1.89 MOhm, Rz 37.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). The main tone sits at 30.36 kHz and the low tone at 24.87 kHz, where HD3 falls in band.
+The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. The lower of two tones gives 70.9, 71.1 and 73.8 dB at tt, ss and ff, and 69.5 dB at both crossings of passives against transistors.
 
-| Case | RC scale | DAC delay (ns) | SQNR, main tone (dB) | SQNR, low tone (dB) | x1 / y2 peak (V a side) |
-|---|---|---|---|---|---|
-| tt | 1.000 | 20 | 71.9 | 70.9 | 0.057 / 0.056 |
-| ss | 1.217 | 40 | 70.7 | 70.3 | 0.054 / 0.051 |
-| ff | 0.801 | 12.5 | 73.8 | 72.5 | 0.068 / 0.072 |
-| ss devices, low R and C | 0.746 | 40 | 67.2 | 66.6 | 0.103 / 0.162 |
-| ff devices, high R and C | 1.304 | 12.5 | 67.8 | 66.8 | 0.047 / 0.044 |
-| ff devices, 1.045 V | 0.801 | 14 | 74.3 | 73.0 | 0.070 / 0.072 |
-
-No r, tau_z and g in the sweep of `make loop-sweep` hold 70 dB at both crossings, because the slow strobe with fast passives wants a large direct path and the fast strobe with slow passives is over-compensated by one. The values above give the best worst case with every corner at 70 dB or more. With the first cut's DAC edges (P rise 36.3 ns, P fall 39.6 ns, N rise 33.8 ns, N fall 40.4 ns), `python3 -m stedra.model asymmetry` gives 48.7 dB at ss with HD2 at -49.7 dBc, against 71.3 dB with their mean delay on every edge.
+`make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, several hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
 ## Set-up
 
@@ -71,10 +62,10 @@ Pass the tests:
 
 | Path | Content |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block: ota, cvb_bias, integrator, dac, comparator, level_up and the top stedra |
+| circuits/ | one hand-written SPICE subcircuit a block: ota, cvb_bias, integrator (with the Rd2 and resonator networks), dac, comparator, level_up and the top stedra |
 | rtl/sequencer.sv | power-up sequencer and DOUT retiming |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd and the netlist writer for ngspice |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice and the crossing runner |
 | benches/ | ngspice decks and their Python posts |
 | stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum) and the ideal CT loop |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the verification runs outside CI |
