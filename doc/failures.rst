@@ -186,3 +186,21 @@ at ss but 51 degrees at ff (stability bench, schematic).
 *Fix still to make.* The integral gain must track the plant across corners,
 for example with the error amplifier's tail taken from the IBIAS mirror
 rather than from VBN, and a wider trim range at ss.
+
+Retiming setup with slow transistors and fast passives
+------------------------------------------------------
+
+This one is still open. With ss devices and low R and C the modulator reads
+0.400 FS for a +0.5 FS input, in a limit cycle of about 12 clocks
+(``make crossings``, modulator bench, schematic). The comparator bench at
+the same crossing finds no retimed edge for its 1 mV cycles.
+
+*Cause.* The strobe is an RC delay, so it follows the passives, while the
+decision follows the transistors. At that crossing the strobe comes 16.5 ns
+after CLK and the 1 mV decision takes 13.8 ns, which leaves less than the
+flip-flop's setup time. Small inputs are then retimed a clock late. The
+``strobe_margin`` row only looks at the corners, where it holds by 5.3 to
+8.7 ns.
+
+*Fix still to make.* A strobe delay that also follows the transistors, or a
+longer one with the direct path retuned for it.

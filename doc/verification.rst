@@ -91,3 +91,64 @@ effective r, and the slow transistors, which bring the longest delay, meet
 the smallest RC product. A second-order 1-bit loop at OSR 64 peaks near
 74 dB, so no single set of r, tau_z and g keeps 70 dB over that span. The
 corners, which the specification's rows name, hold with 0.9 dB or more.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings that
+the specification's ranges allow. The fast and hot case at 1.045 V is the ff
+corner with ``--at vdd=1.045``. Slow and cold at 1.045 V is the ss corner
+itself. signoff ties the resistor and capacitor models to the process
+corner, so ``scripts/crossing.py`` reruns the ss or ff deck with the other
+extreme's resistor and capacitor files. The kit's files also shift the
+active, well and poly dimensions that the transistor models use, and those
+stay at the transistors' corner, so the resistors keep the transistors'
+poly width tolerance. The RC product is then 0.722 of tt with ss devices and
+1.350 with ff devices.
+
+The run of 25 December 2026 (schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff at 1.045 V
+     - ss devices, low R and C
+     - ff devices, high R and C
+   * - ota: UGBW (MHz), gain (dB), forward bias (V)
+     - 27.5, 35.1, 0.305
+     - 18.1, 36.7, 0.425
+     - 26.8, 35.4, 0.306
+   * - stability: integrator 1 PM, DM / CM (deg)
+     - 82.7 / 105.3
+     - 84.8 / 118.1
+     - 82.2 / 81.4
+   * - stability: integrator 2 PM, DM / CM (deg)
+     - 93.9 / 64.1
+     - 97.8 / 124.2
+     - 87.0 / **53.3**
+   * - comparator: DAC1 mean delay (ns), strobe margin (ns)
+     - 10.5, 5.1
+     - 22.4, **no valid 1 mV decision**
+     - 13.2, 9.1
+   * - wakeup (us)
+     - 1.57
+     - **5.50**
+     - **2.15**
+   * - modulator: +0.5 FS reading (FS), power (uW)
+     - 0.4948, 51.7
+     - **0.4005**, 36.9
+     - 0.4957, 58.6
+
+Four figures miss, and they stand in the pending list:
+
+- With ss devices and low R and C the retiming strobe, an RC delay that
+  follows the passives, comes 16.5 ns after the clock, while the 1 mV
+  decision of the slow transistors takes 13.8 ns. The flip-flop's setup time
+  is not met, the 1 mV cycles are retimed a clock late, and the modulator
+  falls into a 12-clock limit cycle that reads 0.400 FS.
+- At the same crossing the output common mode settles in 5.5 us, for the
+  reason in the failure notes (slow common-mode settling at ss).
+- With ff devices and high R and C integrator 2's CM phase margin is 53.3
+  degrees, because the CM integrator's gain is highest with ff devices, and
+  its common mode then rings for 2.15 us.
