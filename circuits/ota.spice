@@ -38,7 +38,10 @@ xmnmd emr emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.1
 xmnmo vbl emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ matched to xmnmd
 xrint vbl vbz vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm, zero near 1 MHz for phase margin at ff
 xcint vbz vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, integral path
+* The integral capacitor is preset along with the trim gate. Through 400 kohm alone it lags VBN by
+* more than the time from VBN settling to CM_EN, and the trim gate would drop to it on release.
 xmpre vbl cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the trim gate to VBN while CM_EN is low, and pulls it off in power-down
+xmprez vbz cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the integral capacitor the same way
 
 * WELL DIODES
 * The kit has no n-well to substrate model, so ps2dn stands in for every n-well.
