@@ -25,7 +25,7 @@ vvcm vcm_src 0 0.55
 rvcm vcm_src vcm 1k
 
 * BIAS
-xbias ibias vbp vbn vcm bias_en bias_en_n avdd 0 cvb_bias
+xbias ibias vbp vbn nref vcm bias_en bias_en_n avdd 0 cvb_bias
 
 * OTA UNDER TEST
 * The 1 GH paths set the DC point only, so the OTA runs open loop above 1 Hz.
@@ -41,7 +41,7 @@ rshift_p shift_p inp 1meg
 rshift_n shift_n inn 1meg
 ishift_p 0 inp dc 0
 ishift_n 0 inn dc 0
-xota inp inn outp outn cms cms vbp vbn vcm cm_en_n avdd 0 ota
+xota inp inn outp outn cms cms vbp vbn nref vcm cm_en_n avdd 0 ota
 cload_p outp 0 2p
 cload_n outn 0 2p
 
@@ -61,7 +61,7 @@ ldc2_p outn2 inp2 1g
 ldc2_n outp2 inn2 1g
 cgnd2_p inp2 0 1
 cgnd2_n inn2 0 1
-xota2 inp2 inn2 outp2 outn2 cms2 cmg2 vbp vbn vcm cm_en_n avdd 0 ota
+xota2 inp2 inn2 outp2 outn2 cms2 cmg2 vbp vbn nref vcm cm_en_n avdd 0 ota
 cload2_p outp2 0 2p
 cload2_n outn2 0 2p
 

@@ -1,8 +1,8 @@
-.subckt cvb_bias ibias vbp vbn vcm bias_en bias_en_n avdd vss
+.subckt cvb_bias ibias vbp vbn nref vcm bias_en bias_en_n avdd vss
 
 * INPUT AND PD CUT
 xmcut ibias bias_en nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA with 1 V of gate drive at ss
-xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 uA, mirror reference
+xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 uA, mirror reference, also for the CM integrator tails
 xmsinkp vbp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 1 uA into the P replica
 
 * P REPLICA

@@ -1,4 +1,4 @@
-.subckt integrator inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
+.subckt integrator inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn nref vcm cm_en_n int_run_n avdd vss
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
 * Non-inverting differentially: sp drives outn and sn drives outp.
 * The summing nodes (sp, sn) and the OTA inputs (gp, gn) are separate ports, and so are the
@@ -7,7 +7,7 @@
 * Resistor lengths are for w=0.35 res_high_po (995 ohm/um plus 0.96 kohm of heads at tt).
 
 * OTA
-xota gp gn outp outn cms cmg vbp vbn vcm cm_en_n avdd vss ota
+xota gp gn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss ota
 
 * INPUT RESISTORS
 xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}
@@ -34,13 +34,13 @@ cwop outp vss 20f
 cwon outn vss 20f
 .ends integrator
 
-.subckt integrator2 inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn vcm cm_en_n int_run_n avdd vss
+.subckt integrator2 inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn nref vcm cm_en_n int_run_n avdd vss
 + rin_l=300.58 arm_l=149.79 mid_l=24.16 rz_l=30.49 cz_w=7.0 cint_w=18.3
 * The second integrator, with Rd2 as a T network and the direct path Rz in series with C2.
 * Resistor lengths are for w=0.35 res_high_po, as above.
 
 * OTA
-xota gp gn outp outn cms cmg vbp vbn vcm cm_en_n avdd vss ota
+xota gp gn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss ota
 
 * INPUT RESISTORS
 xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}

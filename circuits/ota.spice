@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn cms cmg vbp vbn vcm cm_en_n avdd vss
+.subckt ota inp inn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss
 
 * DTMOS INVERTERS
 * inp drives outn and inn drives outp. Each body is tied to its own gate.
@@ -27,7 +27,9 @@ xccm cms vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, common-mode load onl
 * CM INTEGRATOR
 * A symmetric OTA in weak inversion compares the sense gate with VCM and integrates onto the trim
 * gate. Both of its outputs sit near a footer VGS, so its systematic offset stays under 1 mV.
-xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.7 uA at tt from the footer gate, off in power-down
+* The tail is mirrored from IBIAS rather than VBN. VBN follows the footer current, which falls at
+* ss where the integral loop is already slowest and rises at ff where its margin is smallest.
+xmtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.63 uA at tt from the IBIAS mirror, 0.51 at ss and 0.74 at ff, off in power-down
 xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for about 1 mV of offset
 xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmeas
 xmlds eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, mismatch refers to the input one to one

@@ -1,15 +1,15 @@
 .subckt stedra inp inn vrefp vrefn vcm ibias clk pd dout ready avdd dvdd vss
 
 * BIAS
-xbias ibias vbp vbn vcm bias_en bias_en_n avdd vss cvb_bias
+xbias ibias vbp vbn nref vcm bias_en bias_en_n avdd vss cvb_bias
 
 * INTEGRATORS
 * a1 = T/(R1 C1) = 0.08 with 200 kohm and 6.3 pF
-xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn vcm cm_en_n int_run_n avdd vss integrator
+xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn nref vcm cm_en_n int_run_n avdd vss integrator
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1
 * a2 = 0.5 with 300 kohm and 0.67 pF, b2 = 0.071 with 2.1 Mohm, r = b2/(a1 a2) = 1.8
 * tau_z = Rz C2 / T = 0.21 with 31.3 kohm, and Cz = 0.1 pF across Rz
-xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn vcm cm_en_n int_run_n avdd vss integrator2
+xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn nref vcm cm_en_n int_run_n avdd vss integrator2
 + rin_l=300.58 arm_l=149.79 mid_l=24.16 rz_l=30.49 cz_w=7.0 cint_w=18.3
 
 * RESONATOR
