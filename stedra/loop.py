@@ -46,6 +46,9 @@ def phase_margin(frequency, gain):
         margins.append(180.0 + np.degrees(at))
         log_f = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
         crossings.append(np.exp(log_f))
+    # Phase above zero at a crossing means the low-frequency gain was negative, which is positive feedback.
+    if max(margins) > 180.0:
+        raise LoopError("phase above 0 degrees at a unity crossing: positive feedback")
     worst = int(np.argmin(margins))
     return float(margins[worst]), float(crossings[worst])
 

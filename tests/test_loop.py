@@ -60,5 +60,15 @@ def test_no_crossing_or_garbled_input_fails():
         phase_margin(frequency, gain)
 
 
+def test_positive_feedback_fails():
+    frequency = np.logspace(1, 9, 4001)
+    with pytest.raises(LoopError):
+        phase_margin(frequency, -_two_pole(frequency, 1000, 1e3, 1e6))
+    with pytest.raises(LoopError):
+        phase_margin(*_two_crossings(-100.0, 30.0))
+    with pytest.raises(LoopError):
+        phase_margin(*_two_crossings(30.0, -100.0))
+
+
 def test_low_frequency_gain():
     assert low_frequency_gain_db(np.array([100 + 0j, 1 + 0j])) == pytest.approx(40.0)
