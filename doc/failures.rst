@@ -167,22 +167,79 @@ every corner (dac2_settle bench, schematic).
 Slow common-mode settling at ss
 -------------------------------
 
-This one is still open. At ss the output common mode settles 2.8 us after
-the PD falling edge (wakeup bench, schematic), and 5.2 us with the input common
-mode at VCM - 25 mV (wakeup_incm bench, schematic), against 2 us. With
-the passives at their low corner the figure is 5.5 us (``make crossings``,
-schematic). At tt and ff the same runs give 1.6 to 1.8 us.
+At ss the output common mode settled 2.8 us after the PD falling edge
+(wakeup bench, schematic), and 5.2 us with the input common mode at
+VCM - 25 mV (wakeup_incm bench, schematic), against 2 us. At tt and ff the
+same runs gave 1.6 to 1.8 us.
 
-*Cause.* At ss the header resistor, not the footer, sets the inverters'
-current, so the two trim fingers move the output common mode only weakly.
-The integral loop then crosses at 0.4 MHz at ss against 2.5 to 3.3 MHz at ff
-(stability bench), and in the VCM - 25 mV run the trim gate of integrator 1
-was still climbing, from 0.47 V to 0.79 V, between 1.5 and 5.7 us, while the
-common mode sat 10 to 13 mV high (a copy of that run with the trim gates
-saved, schematic). A faster integrator costs the CM phase margin at ff,
-where the same gain is eight times larger: 0.3 pF with 500 kOhm gave 2.5 us
-at ss but 51 degrees at ff (stability bench, schematic).
+*Cause.* The trim gate was preset to VBN while CM_EN was low, but the
+integrating capacitor behind the 400 kOhm resistor was not. VBN settles only
+about 0.1 us before CM_EN rises, which is less than the 160 ns RC, so at ss
+the capacitor was still near 0.48 V against 0.70 V and the trim gate fell to
+it on release (a copy of the wakeup run at ss with the trim gates saved,
+schematic). The common mode then sat 7 to 13 mV high while the integral loop
+recharged the capacitor. At ss the header resistor, not the footer, sets the
+inverters' current, so the two trim fingers move the output common mode only
+weakly, and this loop crosses at 0.4 MHz at ss against 2.5 to 3.3 MHz at ff
+(stability bench).
 
-*Fix still to make.* The integral gain must track the plant across corners,
-for example with the error amplifier's tail taken from the IBIAS mirror
-rather than from VBN, and a wider trim range at ss.
+*Fix.* A second switch presets the capacitor to VBN together with the trim
+gate. The error amplifier's tail is now mirrored from IBIAS instead of VBN.
+VBN follows the footer current, so the tail was smallest at ss, where the loop
+is slowest, and largest at ff, where its margin is smallest. The tail current
+moved from 0.47, 0.70 and 0.84 uA at ss, tt and ff to 0.51, 0.63 and 0.74 uA
+(OTA bench operating point, schematic). The results are from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CM phase margin, integrator 1 / 2 (deg)
+     - 120.4 / 86.5
+     - 114.5 / 124.6
+     - 105.1 / 64.1
+   * - CM crossing, integrator 1 / 2 (MHz)
+     - 4.04 / 4.61
+     - 0.40 / 1.62
+     - 2.01 / 3.23
+   * - Wake-up (us)
+     - 1.57
+     - 2.23
+     - 1.57
+   * - Wake-up, input CM at VCM - 25 mV (us)
+     - 1.57
+     - 1.57
+     - 1.57
+   * - Wake-up, input CM at VCM + 25 mV (us)
+     - 1.57
+     - 5.63
+     - 1.57
+
+The phase margins are from the stability bench and the wake-up times from the
+wakeup and wakeup_incm benches. With the devices at ff and the passives at
+their high corner, integrator 2 keeps 57.2 degrees of CM phase margin, up from
+53.3 (``python3 scripts/crossing.py stability ff_high_rc``, schematic). Over
+the five mismatch samples of the wakeup bench at tt, four settle within
+1.63 us and sample 5 takes 2.02 us, because integrator 2's common mode ends
+5.2 mV off VCM and the comparator's kickback adds about 4 mV
+(``signoff sim signoff/stedra.toml wakeup --corner tt``, schematic).
+
+Two problems remain at ss.
+
+- The release of INT_RUN pulls integrator 2's common mode about 29 mV low for
+  0.2 us. The integral path winds up during that dip, so the common mode then
+  sits 5 to 8 mV high until about 3 us, and the kickback spikes on top of it
+  reach 10 to 12 mV. A smaller tail (1.0 um wide) made this overshoot larger
+  and slower, and a larger one (2.0 um) cut integrator 2's CM phase margin at
+  ff to 57.5 degrees (stability and wakeup_incm benches, schematic).
+- A slow decision can be captured differently by the two retiming
+  flip-flops. In the VCM + 25 mV run the SR latch resolved at 5.62 us, as the
+  strobe rose, and d stayed low while d_n fell, so both halves of each DAC sat
+  at VREFN for one clock period. Integrator 1's common mode moved 20 mV and
+  integrator 2's up to 41 mV, which sets the 5.63 us figure (a copy of that
+  run with the comparator nodes saved, schematic). The same event set 4.50 us
+  in the ss wakeup run with the capacitor preset alone. The CM loop cannot
+  absorb a common-mode step of this size, so the cure is in the retiming.
