@@ -58,12 +58,13 @@ xstb_np strobe_n late avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xstb_pn strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flip-flop gates
 xstb_pp strobe strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flip-flop gates, off in power-down
 
-* RETIMING FLIP-FLOPS
-* d and d_n come from two identical flip-flops on q and q_n, so that each has the same delay in both
-* directions and the DAC halves switch as mirror images. Deriving d_n from d's slave would delay it by
-* one inverter in one direction only.
+* RETIMING FLIP-FLOP
+* One master on q and two slaves, so that d and d_n come from one decision. Two flip-flops on q
+* and q_n could capture a late decision differently, since q_n moves one gate after q, and leave
+* both DAC halves on one reference for a clock. Each slave reads a master node driven by an
+* inverter of the same size, so both switch alike.
 
-* d master, transparent while strobe is low
+* master, transparent while strobe is low
 xd_ms_tn d_master strobe_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
 xd_ms_tp d_master strobe q avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
 xd_ms_in d_master_n d_master vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the slave pass gate
@@ -72,6 +73,12 @@ xd_ms_fn d_master d_master_n d_ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 xd_ms_fnc d_ms_fn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
 xd_ms_fp d_master d_master_n d_ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
 xd_ms_fpc d_ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
+xd_mb_n d_master_b d_master_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of xd_ms_in, drives the d_n slave's pass gate
+xd_mb_p d_master_b d_master_n avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ copy of xd_ms_ip
+xd_mb_ln vss d_master_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate load, matches what xd_mb_n adds to d_master_n
+xd_mb_lp avdd d_master_b avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ gate load, matches xd_mb_p
+xdn_ms_tn q_n strobe_n q_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, loads q_n as the master loads q
+xdn_ms_tp q_n strobe q_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy
 
 * d slave, transparent while strobe is high
 xd_sl_tn d_slave strobe d_master_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the falling slave edge
@@ -83,19 +90,9 @@ xd_sl_fnc d_sl_fn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xd_sl_fp d_slave d_slave_n d_sl_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
 xd_sl_fpc d_sl_fp strobe avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper clock
 
-* d_n master, a copy of the d master on q_n
-xdn_ms_tn d_n_master strobe_n q_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_tn
-xdn_ms_tp d_n_master strobe q_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_tp
-xdn_ms_in d_n_master_n d_n_master vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to xd_ms_in
-xdn_ms_ip d_n_master_n d_n_master avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matched to xd_ms_ip
-xdn_ms_fn d_n_master d_n_master_n dn_ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fn
-xdn_ms_fnc dn_ms_fn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fnc
-xdn_ms_fp d_n_master d_n_master_n dn_ms_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fp
-xdn_ms_fpc dn_ms_fp strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_ms_fpc
-
-* d_n slave
-xdn_sl_tn d_n_slave strobe d_n_master_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xd_sl_tn
-xdn_sl_tp d_n_slave strobe_n d_n_master_n avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matched to xd_sl_tp
+* d_n slave, a copy of the d slave on the buffered master node
+xdn_sl_tn d_n_slave strobe d_master_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xd_sl_tn
+xdn_sl_tp d_n_slave strobe_n d_master_b avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matched to xd_sl_tp
 xdn_sl_in d_n_slave_n d_n_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_in
 xdn_sl_ip d_n_slave_n d_n_slave avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_ip
 xdn_sl_fn d_n_slave d_n_slave_n dn_sl_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fn
@@ -104,7 +101,7 @@ xdn_sl_fp d_n_slave d_n_slave_n dn_sl_fp avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0
 xdn_sl_fpc dn_sl_fp strobe avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd_sl_fpc
 
 * START-UP STATE
-* Both flip-flops are cleared while CMP_EN is low, so that d and d_n are complementary from the
+* Both slaves are cleared while CMP_EN is low, so that d and d_n are complementary from the
 * first strobe on. Each slave node carries one reset drain, active or dummy, to keep the pair alike.
 xhold_n hold cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xhold_p hold cmp_en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate at DVDD in operation, off
