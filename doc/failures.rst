@@ -261,3 +261,27 @@ flip-flop's setup time. Small inputs are then retimed a clock late. The
 
 *Fix still to make.* A strobe delay that also follows the transistors, or a
 longer one with the direct path retuned for it.
+
+Retiming flip-flops that split on a late decision
+-------------------------------------------------
+
+With the DAC halves made symmetric by two retiming flip-flops, one on q and
+one on q_n, the transistor spectrum at ss fell to 33.0 dB with HD2 at
+-34.7 dBc (1024 clocks, ``make spectrum CORNER=ss CLOCKS=1024 BIN=3``,
+schematic), and a wake-up run at ss with the input common mode at
+VCM + 25 mV took 5.6 us.
+
+*Cause.* q_n moves one gate after q. When a small input makes the decision
+land just before the strobe, one flip-flop can take the new value and the
+other the old one, so d and d_n are equal and both halves of each DAC sit on
+one reference for a clock. The spectrum record held six such clocks in 978,
+each seen as a common-mode step of +20 mV and then -12 mV on integrator 1.
+
+*Fix.* One master latch on q feeds both slaves. The d slave reads the
+master's inverter output and the d_n slave reads a copy of that inverter
+driven from it, with a matching gate load, so both slaves are driven alike
+and take one decision. The ``dac_edge_asymmetry`` row reads 0.011, 0.081
+and 0.0005 ns at tt, ss and ff, and the strobe margin 7.0, 9.2 and 5.4 ns
+(comparator bench, schematic). A first attempt with a keeper as strong as
+the master's inverter and a wider input gate loaded q so much that the 1 mV
+decision at ss missed the strobe.
