@@ -152,3 +152,57 @@ Four figures miss, and they stand in the pending list:
 - With ff devices and high R and C integrator 2's CM phase margin is 53.3
   degrees, because the CM integrator's gain is highest with ff devices, and
   its common mode then rings for 2.15 us.
+
+Transistor spectrum
+-------------------
+
+``make spectrum`` runs the transistor macro (schematic, with the sequencer's
+standard cells) from the PD falling edge with a -6 dBFS sine, drops 128
+clocks after INT_RUN and analyses the next CLOCKS decisions of DOUT with a
+Hann window, the signal in its bin and the two beside it, and in-band bins
+up to 78.125 kHz. The transient runs at reltol 1e-5 with steps of at most
+0.5 ns, so that the DAC edges are resolved well under 0.1 ns, and uses KLU,
+which took 168 s against 249 s with the default solver on a 4.2 us test
+run. A 1024-clock record takes about 80 minutes on one ngspice thread, so
+the 4096-clock record takes about five hours a corner, and it has not been
+run yet. With 1024 clocks and the signal in bin 3 (29.3 kHz) only bins 5
+to 8 hold noise, so these SNDR figures are diagnostic. The ideal loop gives
+72.2 dB at tt and 71.6 dB at ss with that same record (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - SNDR (dB)
+     - HD2 (dBc)
+     - Floor (dBFS a bin)
+   * - First DAC drivers, with the direct path and resonator
+     - tt
+     - 54.42
+     - -54.5
+     - -66.5
+   * - First DAC drivers, with the direct path and resonator
+     - ss
+     - 53.30
+     - -53.4
+     - -65.4
+   * - Twin retiming flip-flops
+     - tt
+     - 69.01
+     - -75.1
+     - -81.1
+   * - Twin retiming flip-flops
+     - ss
+     - 32.95
+     - -34.7
+     - -45.1
+
+The first two rows used r = 2.0, tau_z = 0.25, the first CMFB and the
+first DAC drivers, whose halves switched with unequal rise-to-fall
+differences. The later rows have the final coefficients and CM integrators. The twin
+retiming flip-flops made the halves symmetric and lifted tt to 69.0 dB, but
+at ss a late decision could be captured differently by the two flip-flops,
+six times in 978 clocks, which put HD2 at -34.7 dBc (failure notes). The
+runs are ``make spectrum CLOCKS=1024 BIN=3 CORNER=tt`` and ``CORNER=ss`` of
+25 December 2026 on the circuits of each row.
