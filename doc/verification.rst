@@ -106,7 +106,14 @@ stay at the transistors' corner, so the resistors keep the transistors'
 poly width tolerance. The RC product is then 0.722 of tt with ss devices and
 1.350 with ff devices.
 
-The run of 25 December 2026 (schematic) gave:
+The run of 25 December 2026 (schematic) gave the figures below. It was made
+before the CM integrator's preset and IBIAS tail and before the single
+retiming master, so every figure in it is of that earlier circuit and the
+crossings still have to be run again on the final one. Of the two the
+retiming change removes a failure that these runs may also have held, and
+the CM change moved integrator 2's CM phase margin with ff devices and high
+R and C from 53.3 to 57.2 degrees (``python3 scripts/crossing.py stability
+ff_high_rc``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +213,14 @@ at ss a late decision could be captured differently by the two flip-flops,
 six times in 978 clocks, which put HD2 at -34.7 dBc (failure notes). The
 runs are ``make spectrum CLOCKS=1024 BIN=3 CORNER=tt`` and ``CORNER=ss`` of
 25 December 2026 on the circuits of each row.
+
+Simulation accuracy
+-------------------
+
+``make spectrum-accuracy`` repeats the 1024-clock record at reltol 1e-6 with
+steps of at most 0.25 ns. Started on the twin-flip-flop circuit at tt, it
+had not finished after 2 hours 20 minutes and was stopped, so the check
+that the simulator does not set the floor is still open. The finding that
+motivated it (two DAC1 edges scattering by 0.11 ns rms at reltol 1e-4 and
+2 ns steps, under 0.01 ns at reltol 1e-5 and 0.5 ns) is the reason for the
+bench's own settings.
