@@ -16,31 +16,32 @@ STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macr
 
 ## Results
 
-Every figure below is from the schematic (transistor level, kit models, junction areas and estimated wire loads). Each comes from the bench named in the last column, run by `signoff run signoff/stedra.toml` on 24 December 2026 at the corner of its column: tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
+Every figure below is from the schematic (transistor level, kit models, junction areas and estimated wire loads) and comes from `signoff run signoff/stedra.toml` of 25 December 2026, which ends SIGNOFF OPEN. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4955 | 0.4928 | 0.4948 | modulator |
-| Active power (row at tt) | at most 120 uW | 41.3 | 29.7 | 46.5 | modulator |
-| Integrator peak output, 1 / 2 | (a side, V) | 0.070 / 0.059 | 0.100 / 0.073 | 0.087 / 0.083 | modulator |
-| OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 25.2 | 17.6 | 27.4 | ota |
-| OTA DC gain | at least 34 dB | 38.1 | 37.7 | 35.5 | ota |
-| DTMOS forward bias | at most 0.45 V | 0.365 | 0.443 | 0.306 | ota |
-| Integrator 1 phase margin, DM / CM | at least 60 deg | 81.8 / 92.8 | 83.1 / 138.4 | 82.0 / 128.2 | stability |
-| Integrator 2 phase margin, DM / CM | at least 60 deg | 96.1 / 77.1 | 95.8 / 121.9 | 98.3 / 96.9 | stability |
-| Integrator gain in place, 1 / 2 | (dB) | 37.2 / 38.0 | 36.9 / 37.8 | 34.7 / 35.7 | stability |
-| Wake-up, CM within 10 mV and READY | at most 2 us | 1.77 | not settled | not settled | wakeup |
-| AVDD current in power-down (row at ff) | at most 200 nA | | | 8.5 | powerdown |
-| DAC edge spread, 1 mV against 100 mV | at most 50 ps | 0.3 | 3.3 | 2.4 | comparator |
-| Strobe after the slowest 1 mV decision | at least 2 ns | 10.6 | 15.9 | 7.9 | comparator |
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4952 | ss | modulator |
+| Active power | at most 120 uW | 52.2 | tt | modulator |
+| OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 15.3 | ss | ota |
+| OTA DC gain | at least 34 dB | 35.1 | ff | ota |
+| DTMOS forward bias | at most 0.45 V | 0.420 | ss | ota |
+| Integrator 1 phase margin, DM / CM | at least 60 deg | 82.4 / 105.1 | tt / ff | stability |
+| Integrator 2 phase margin, DM / CM | at least 60 deg | 89.0 / 64.1 | tt / ff | stability |
+| Wake-up, CM within 10 mV and READY | at most 2 us | 1.57 | ss | wakeup |
+| Wake-up, input CM at VCM -/+ 25 mV | at most 2 us | 1.57 | ss | wakeup_incm |
+| Wake-up over five mismatch samples | at most 2 us | 2.02 (missed) | tt sample 5 | wakeup |
+| AVDD current in power-down | at most 200 nA | 4.8 | ff | powerdown |
+| DAC edge spread, 1 mV against 100 mV | at most 50 ps | 4.6 | tt | comparator |
+| Strobe after the slowest 1 mV decision | at least 2 ns | 5.4 | ff | comparator |
+| DEC ahead of the CLK falling edge | at least 5 ns | 23.2 | ss | comparator |
+| DAC halves' edge asymmetry | at most 0.2 ns | 0.081 | ss | comparator |
+| DAC2 current 60 ns after an edge | at least 99 % | 100 | tt | dac2_settle |
 
-The OTA rows also hold over ten mismatch samples at tt (gain from 37.7 dB, UGBW from 21.9 MHz, forward bias up to 0.381 V).
-
-At ss and ff the first integrator's output common mode ends 30 mV above and 13 mV below VCM, two of five mismatch samples at tt end 17 and 19 mV away, and two more settle only after 3.4 and 2.2 us, so the wake-up rows are open. The SNDR rows wait for the loop model. The last two rows are the project's own and guard the retiming of the DAC edges.
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW from 21.0 MHz, forward bias up to 0.355 V). The SNDR rows wait for the loop model. The last five rows are the project's own.
 
 ### Ideal loop and transistor spectrum
 
-The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. The lower of two tones gives 70.9, 71.1 and 73.8 dB at tt, ss and ff, and 69.5 dB at both crossings of passives against transistors.
+The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. The lower of two tones gives 70.9, 71.1 and 73.8 dB at tt, ss and ff, and 69.5 dB at both crossings of passives against transistors. The 1024-clock transistor spectrum at tt gave 69.0 dB on the circuit before the single retiming master (schematic); the runs on the final circuit and the 4096-clock records are still to come.
 
 `make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, several hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
