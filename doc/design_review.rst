@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. The table keeps each
 fault that was shown, how the plan was fixed and which run or test now covers
 it. A second reading of the plan added the retiming case, and the review of
-the first circuit added cases 12 to 24. The
+the first circuit added cases 12 to 24, whose figures come from that review's
+own runs of the first circuit (schematic) and of the ideal loop (model). The
 figures in the failing-case column are estimates from that analysis, not
 results of a simulation run; the runs and tests that now cover each case are
 named in the last column.

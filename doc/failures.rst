@@ -152,8 +152,9 @@ Distributed delay of Rd2
 ------------------------
 
 With Rd2 as one 2.1 MOhm strip instanced as a 12-piece chain, the transistor
-spectrum at tt fell from 59.4 to 57.8 dB, and the strip's current reached
-only 32 to 48 % of its step by the next sample.
+spectrum at tt fell from 59.4 to 57.8 dB (the first circuit's review, 4096
+clocks, schematic), and the strip's current reached only 32 to 48 % of its
+step by the next sample (the same review).
 
 *Cause.* A 2.1 MOhm strip of res_high_po is an RC line of about 670 ns. The
 kit's model lumps its substrate capacitance at the ends, so a single
