@@ -33,6 +33,17 @@ rd1n mid d1n 100
 rd2p mid d2p 1k
 rd2n mid d2n 1k
 
+* TRIM GATES HELD AT THE CM NULL
+* The control section sweeps each trim gate and holds it where its CM integrator delivers no
+* current. The CMFB loop is closed at DC only through that integrator, so a loop of the wrong sign
+* would otherwise rail the trim gate at the operating point and show no loop gain. A loop of the
+* right sign sits at the null anyway. The inductors take the sources out of the loop above DC.
+* The trim gate is reached by its inner net name, so a drawn OTA must keep VBL as a label.
+vtrim1 trim1 0 dc 0.68
+vtrim2 trim2 0 dc 0.68
+ltrim1 xint1.xota.vbl trim1 1g
+ltrim2 xint2.xota.vbl trim2 1g
+
 * LOOP BREAKS
 * A series source and a shunt current source between each summing node and its OTA input, and
 * between each CMFB average and its sense gate. The inductors close the differential loops at DC
@@ -58,6 +69,37 @@ ldc2n x2p s2n 1g
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* NULL SEARCH
+* Two coarse passes and a fine one, because each integrator's null moves with the other's trim
+* gate, by about a quarter of its change at ff.
+* The coarse sweep stays inside the trim's linear range. Near either rail the integrator's output
+* stage saturates, and its current crosses zero again with the input unbalanced.
+* A failed meas keeps the old value, so null is first set to 0 V. A failed search then holds the
+* trim gate far from its null, and the post's check rejects it.
+foreach pass 1 2
+  foreach stage 2 1
+    dc vtrim{$stage} 0.4 0.9 0.01
+    let null = 0
+    meas dc null when i(vtrim{$stage})=0 > /dev/null
+    alter @vtrim{$stage}[dc] = null
+  end
+end
+foreach stage 2 1
+  let low = @vtrim{$stage}[dc] - 0.01
+  let high = @vtrim{$stage}[dc] + 0.01
+  dc vtrim{$stage} $&low $&high 0.001
+  let null = 0
+  meas dc null when i(vtrim{$stage})=0 > /dev/null
+  alter @vtrim{$stage}[dc] = null
+end
+
+* HELD POINT FOR THE POST
+let held = @vtrim1[dc]
+dc vtrim1 $&held $&held 1
+wrdata stability_null.txt v(trim1) v(trim2) i(vtrim1) i(vtrim2)
+
+* INJECTIONS
 foreach stage 1 2
   alter @vz{$stage}p[acmag]=1
   alter @vz{$stage}n[acmag]=1

@@ -8,8 +8,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stedra.loop import loop_gain, low_frequency_gain_db, phase_margin  # noqa: E402
+from stedra.loop import LoopError, loop_gain, low_frequency_gain_db, phase_margin  # noqa: E402
 from stedra.waveform import column, read_table  # noqa: E402
+
+# About 0.1 mV at the CM integrator's input (near 9 uS in weak inversion), a tenth of its offset.
+NULL_CURRENT = 1e-9
+
+
+def check_null(folder):
+    """Each trim gate must be held where its CM integrator delivers no current."""
+    table = read_table(Path(folder) / "stability_null.txt")
+    for stage in (1, 2):
+        current = column(table, f"i(vtrim{stage})")
+        if current.size != 1:
+            raise LoopError(f"stability_null.txt: {current.size} rows, expected one")
+        if not abs(current[0]) <= NULL_CURRENT:
+            voltage = column(table, f"v(trim{stage})")[0]
+            raise LoopError(f"trim gate {stage} held at {voltage:.3f} V with {current[0] * 1e9:.2f} nA"
+                            " from its CM integrator: the null search failed")
 
 
 def differential(table, stage, node):
@@ -47,6 +63,7 @@ def common_mode_loop(folder, stage):
 
 
 def main(folder):
+    check_null(folder)
     for stage in (1, 2):
         margin, crossing, gain = differential_loop(folder, stage)
         print(f"int{stage}_dm_pm_deg = {margin:.2f}")

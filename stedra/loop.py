@@ -20,7 +20,12 @@ def loop_gain(voltage_ratio, current_ratio):
 
 
 def phase_margin(frequency, gain):
-    """Worst phase margin in degrees over every downward unity crossing of |gain|."""
+    """Worst phase margin in degrees over every downward unity crossing of |gain|.
+
+    The phase is unwrapped from its low-frequency value taken in (-270, 90] degrees, so a loop
+    with negative low-frequency gain starts at -180 and any lag at its crossing gives a negative
+    margin.
+    """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != gain.shape:
@@ -32,8 +37,7 @@ def phase_margin(frequency, gain):
 
     magnitude = np.log(np.abs(gain))
     phase = np.unwrap(np.angle(gain))
-    # Negative feedback with positive low-frequency gain starts near 0 degrees.
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    phase -= 2 * np.pi * np.ceil((phase[0] - np.pi / 2) / (2 * np.pi))
     down = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
     if down.size == 0:
         raise LoopError("loop gain never falls through unity")
@@ -46,10 +50,15 @@ def phase_margin(frequency, gain):
         margins.append(180.0 + np.degrees(at))
         log_f = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
         crossings.append(np.exp(log_f))
-    # Phase above zero at a crossing means the low-frequency gain was negative, which is positive feedback.
     if max(margins) > 180.0:
-        raise LoopError("phase above 0 degrees at a unity crossing: positive feedback")
+        raise LoopError("phase leads past 0 degrees at a unity crossing")
     worst = int(np.argmin(margins))
+
+    # A loop that starts above unity nearer -180 than -90 degrees has positive feedback at DC, and
+    # so a real right-half-plane pole whatever its phase does at the crossing. A positive margin is
+    # refused for it. A loop with two integrators also starts there and cannot be judged here.
+    if magnitude[0] > 0 and phase[0] < -0.75 * np.pi and margins[worst] > 0.0:
+        raise LoopError("loop starts near -180 degrees above unity but shows a positive margin")
     return float(margins[worst]), float(crossings[worst])
 
 

@@ -18,7 +18,7 @@ def read_table(path):
     if not lines:
         raise WaveformError(f"{path}: empty")
     names = lines[0].split()
-    if not names or names[0] not in ("time", "frequency"):
+    if not names or names[0] not in ("time", "frequency", "v-sweep"):
         raise WaveformError(f"{path}: first line is not a wrdata header")
 
     rows = []

@@ -12,6 +12,12 @@ def test_reads_real_and_complex_columns(tmp_path):
     assert np.allclose(column(table, "i(v1)"), [2.0, 3.0])
 
 
+def test_reads_a_dc_sweep(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v-sweep i(v1)\n 0.5 -2.0e-9\n")
+    assert np.allclose(column(read_table(path), "i(v1)"), [-2.0e-9])
+
+
 def test_missing_file_vector_or_garbled_line_fails(tmp_path):
     with pytest.raises(WaveformError):
         read_table(tmp_path / "none.txt")
