@@ -286,3 +286,44 @@ and 0.0005 ns at tt, ss and ff, and the strobe margin 7.0, 9.2 and 5.4 ns
 (comparator bench, schematic). A first attempt with a keeper as strong as
 the master's inverter and a wider input gate loaded q so much that the 1 mV
 decision at ss missed the strobe.
+
+Stability bench blind to a CM loop of the wrong sign
+----------------------------------------------------
+
+With the CMFB sense and reference swapped in a copy of the OTA (the
+``cmfb_positive_feedback`` fault of the signoff configuration), the
+stability post found no unity crossing in the CM loops and printed no
+margin, so the fault failed no row (stability bench at tt, schematic).
+
+*Cause.* The CM loop is closed at DC only through the CM integrator. With
+the wrong sign the operating point has three solutions: a balance point with
+the trim gate near VBN and one at each rail. ngspice found the low rail, with
+integrator 1's trim gate at 0.05 V and its outputs 31 mV above VCM. There the
+CM loop gain peaks at 0.005 in integrator 1 and 0.0035 in integrator 2. A
+``.nodeset`` of the trim gates at 0.68 V reached the balance point at tt, but
+at ss and ff gmin stepping carried the trim gates to the upper rail.
+
+*Fix.* The bench now sweeps each trim gate and holds it, through 1 GH, at the
+null of its CM integrator, so the operating point is the balance point
+whatever the loop's sign. A loop of the right sign sits there anyway, and its
+margins are unchanged to 0.01 degree at tt, ss and ff. The post fails a run
+that leaves more than 1 nA on either trim gate. The phase margin now counts a
+negative low-frequency gain as -180 degrees of phase, so a loop of the wrong
+sign reads a negative margin. The fault's figures are below (faults check of
+``signoff run signoff/stedra.toml --only faults``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - With the fault
+     - tt
+     - ss
+     - ff
+   * - CM phase margin, integrator 1 / 2 (deg)
+     - -90.8 / -115.3
+     - -128.1 / -139.9
+     - -93.9 / -135.0
+   * - CM crossing, integrator 1 / 2 (MHz)
+     - 0.93 / 1.93
+     - 0.23 / 0.44
+     - 1.59 / 2.79
