@@ -14,12 +14,15 @@ vsum sum 0 0.55
 * INPUTS
 * Integrator output model: 10 kOhm and 300 fF per side. The difference alternates sign every clock,
 * 1 mV for cycles 1 to 4 and 100 mV for cycles 5 to 9, and changes in the middle of each reset phase.
-vinp inp_src 0 pwl(0 0.5505 150n 0.5505 151n 0.5495 250n 0.5495 251n 0.5505 350n 0.5505 351n 0.5495
+* vtrip_p and vtrip_n move the whole pattern to the comparator's own trip point (see TRIP POINT).
+vinp inp_pattern 0 pwl(0 0.5505 150n 0.5505 151n 0.5495 250n 0.5495 251n 0.5505 350n 0.5505 351n 0.5495
 + 450n 0.5495 451n 0.60 550n 0.60 551n 0.50 650n 0.50 651n 0.60 750n 0.60 751n 0.50 850n 0.50 851n 0.60
 + 950n 0.60 951n 0.55)
-vinn inn_src 0 pwl(0 0.5495 150n 0.5495 151n 0.5505 250n 0.5505 251n 0.5495 350n 0.5495 351n 0.5505
+vinn inn_pattern 0 pwl(0 0.5495 150n 0.5495 151n 0.5505 250n 0.5505 251n 0.5495 350n 0.5495 351n 0.5505
 + 450n 0.5505 451n 0.50 550n 0.50 551n 0.60 650n 0.60 651n 0.50 750n 0.50 751n 0.60 850n 0.60 851n 0.50
 + 950n 0.50 951n 0.55)
+vtrip_p inp_src inp_pattern 0
+vtrip_n inn_src inn_pattern 0
 rinp inp_src inp 10k
 rinn inn_src inn 10k
 cinp inp 0 300f
@@ -63,15 +66,47 @@ cdout dout 0 2f $ flip-flop D input
 set num_threads=1
 option reltol=1e-4 abstol=1e-13
 save clk inp inn d d_n dout dvdd o1p o1n o2p o2n xcmp.clock xcmp.q xcmp.strobe i(vavdd) i(vavdd_dac) i(vavdd_ls) i(vdvdd) avdd
+
+* TRIP POINT
+* A mismatch sample can hold several mV of offset, and the 1 mV clocks would then never toggle. The
+* pattern is therefore first shifted by bisection on the first decision, which sees +1 mV, to within
+* 0.1 mV of the shift that cancels the offset. An offset beyond about 50 mV leaves the 1 mV clocks
+* without a toggle, and the windowed measures below then fail the run.
+let shift_low = -51.2m
+let shift_high = 51.2m
+repeat 10
+  let shift = (shift_low + shift_high) / 2
+  let half_shift = shift / 2
+  let minus_half_shift = -half_shift
+  alter vtrip_p dc = $&half_shift
+  alter vtrip_n dc = $&minus_half_shift
+  tran 10p 145n 0 0.2n
+  let first_q = v(xcmp.q)[length(v(xcmp.q)) - 1]
+  let first_avdd = v(avdd)[length(v(avdd)) - 1]
+  if first_q > first_avdd / 2
+    let shift_high = shift
+  else
+    let shift_low = shift
+  end
+  destroy all
+end
+let trip = (shift_low + shift_high) / 2 + 1m
+let half_trip = trip / 2
+let minus_half_trip = -half_trip
+alter vtrip_p dc = $&half_trip
+alter vtrip_n dc = $&minus_half_trip
+let trip_mv = trip * 1e3
+echo "trip_mv = $&trip_mv"
+
 tran 10p 1.5u 0 0.2n
 let vhalf = v(avdd)[0] / 2
 let dhalf = v(dvdd)[0] / 2
 
 * DECISION TIME AT 1 MV
 meas tran tc3 when v(xcmp.clock)=$&vhalf rise=1 td=290n
-meas tran tq3 when v(xcmp.q)=$&vhalf rise=1 td=290n
+meas tran tq3 when v(xcmp.q)=$&vhalf rise=1 from=290n to=350n
 meas tran tc4 when v(xcmp.clock)=$&vhalf rise=1 td=390n
-meas tran tq4 when v(xcmp.q)=$&vhalf fall=1 td=390n
+meas tran tq4 when v(xcmp.q)=$&vhalf fall=1 from=390n to=450n
 let decision_rise_ns = (tq3 - tc3) * 1e9
 let decision_fall_ns = (tq4 - tc4) * 1e9
 let decision_ns = max(decision_rise_ns, decision_fall_ns)
@@ -80,8 +115,8 @@ echo "decision_fall_ns = $&decision_fall_ns"
 echo "decision_ns = $&decision_ns"
 
 * RETIMED EDGE
-meas tran td3 when v(d)=$&vhalf rise=1 td=290n
-meas tran td4 when v(d)=$&vhalf fall=1 td=390n
+meas tran td3 when v(d)=$&vhalf rise=1 from=290n to=350n
+meas tran td4 when v(d)=$&vhalf fall=1 from=390n to=450n
 meas tran tc5 when v(xcmp.clock)=$&vhalf rise=1 td=490n
 meas tran td5 when v(d)=$&vhalf rise=1 td=490n
 meas tran tc6 when v(xcmp.clock)=$&vhalf rise=1 td=590n
