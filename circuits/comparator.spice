@@ -38,19 +38,27 @@ xrinv_p reset reset_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 
 * SR LATCH
 xsr_qna q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsr_qnb q q_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsr_qpa sr_q reset avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, L 0.18 for leakage
-xsr_qpb q q_n sr_q avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+xsr_qpa sr_q reset avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, lvt for the q rise at ss, on in power-down
+xsr_qpb q q_n sr_q avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, standard since it is the one off in power-down
 xsr_bna q_n set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsr_bnb q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsr_bpa sr_b set avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, L 0.18 for leakage
-xsr_bpb q_n q sr_b avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+xsr_bpa sr_b set avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xsr_qpa
+xsr_bpb q_n q sr_b avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to xsr_qpb
 
 * RETIMING DELAY
-* The strobe is the gated clock delayed by an RC ramp, so it never depends on the input.
-xdly_n drive clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 180 kOhm load, tiny current
-xdly_p drive clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 180 kOhm load, on in power-down
-xdly_r drive ramp vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kOhm, strobe 5.3 ns past the 1 mV decision at ff
-xdly_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
+* The strobe waits for the slowest 1 mV decision and for the master's setup, and both follow the
+* transistors, so the delay is built from transistors and gate capacitance alone. The loaded inverters
+* slow down from ff to ss faster than the decision does and the long-channel ramp more slowly, and
+* their shares were chosen so that the strobe follows the decision and master at every corner.
+xdly1_n delay_1 clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the load sets the delay
+xdly1_p delay_1 clock avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdly1_c vss delay_1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 50 fF of gate, which has no passive corner
+xdly2_n delay_2 delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdly2_p delay_2 delay_1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its rise is the slow edge at ss
+xdly2_c vss delay_2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matched to xdly1_c
+xramp_n ramp delay_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel changes least over the corners
+xramp_p ramp delay_2 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets the ramp while the clock is low, on in power-down
+xramp_c vss ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 17 fF of gate
 xslow_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 limits crowbar on the slow ramp
 xslow_p late ramp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt trips near mid-rail at ss, long L for ff leakage
 xstb_nn strobe_n late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge
@@ -66,7 +74,7 @@ xstb_pp strobe strobe_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=
 
 * master, transparent while strobe is low
 xd_ms_tn d_master strobe_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
-xd_ms_tp d_master strobe q avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum transmission gate
+xd_ms_tp d_master strobe q avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, a standard PMOS barely passes a high q at ss
 xd_ms_in d_master_n d_master vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the slave pass gate
 xd_ms_ip d_master_n d_master avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ standard PMOS is near threshold at ss, wide for mismatch of the d edge
 xd_ms_fn d_master d_master_n d_ms_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
@@ -78,7 +86,7 @@ xd_mb_p d_master_b d_master_n avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad
 xd_mb_ln vss d_master_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate load, matches what xd_mb_n adds to d_master_n
 xd_mb_lp avdd d_master_b avdd avdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ gate load, matches xd_mb_p
 xdn_ms_tn q_n strobe_n q_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, loads q_n as the master loads q
-xdn_ms_tp q_n strobe q_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy
+xdn_ms_tp q_n strobe q_n avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matched to xd_ms_tp
 
 * d slave, transparent while strobe is high
 xd_sl_tn d_slave strobe d_master_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the falling slave edge
@@ -133,7 +141,10 @@ cw_reset_out reset vss 1f $ wire estimate
 cw_q q vss 2f $ wire estimate
 cw_q_n q_n vss 2f $ wire estimate
 cw_hold hold vss 2f $ wire estimate
+cw_delay_1 delay_1 vss 1f $ wire estimate
+cw_delay_2 delay_2 vss 1f $ wire estimate
 cw_ramp ramp vss 2f $ wire estimate
+cw_late late vss 1f $ wire estimate
 cw_strobe strobe vss 3f $ wire estimate
 cw_strobe_n strobe_n vss 3f $ wire estimate
 cw_d d vss 5f $ wire estimate

@@ -248,20 +248,107 @@ Two problems remain at ss.
 Retiming setup with slow transistors and fast passives
 ------------------------------------------------------
 
-This one is still open. With ss devices and low R and C the modulator reads
-0.400 FS for a +0.5 FS input, in a limit cycle of about 12 clocks
-(``make crossings``, modulator bench, schematic). The comparator bench at
-the same crossing finds no retimed edge for its 1 mV cycles.
+With ss devices and low R and C the modulator read 0.400 FS for a +0.5 FS
+input, in a limit cycle of about 12 clocks (``make crossings``, modulator
+bench, schematic). At the same crossing the comparator bench retimed its
+1 mV clocks 216.4 ns after CLK, a whole clock late, against 16.4 ns for
+100 mV (``python3 scripts/crossing.py comparator ss_low_rc``, schematic).
 
-*Cause.* The strobe is an RC delay, so it follows the passives, while the
-decision follows the transistors. At that crossing the strobe comes 16.5 ns
-after CLK and the 1 mV decision takes 13.8 ns, which leaves less than the
-flip-flop's setup time. Small inputs are then retimed a clock late. The
-``strobe_margin`` row only looks at the corners, where it holds by 5.3 to
-8.7 ns.
+*Cause.* The strobe was the gated clock delayed by 180 kOhm of res_high_po
+into 53 fF of MIM, so it followed the passives, while the decision and the
+master's setup follow the transistors. At that crossing the strobe came
+15.1 ns after CLK and the 1 mV decision 13.4 ns. The master also needed far
+more setup than the 2 ns that the ``strobe_margin`` row asks for. At ss a
+standard PMOS has a
+threshold near 0.84 V against 1.045 V of supply, so the master's pass gate
+barely passed a high q, and q itself rose slowly through the SR latch's
+standard PMOS pair. In a copy of the bench with the master node saved and
+the strobe moved late, the master settled 5.4 ns after the 1 mV decision at
+ss (schematic). A late
+capture also raises the printed margin, so only ``dac_edge_spread`` saw the
+miss.
 
-*Fix still to make.* A strobe delay that also follows the transistors, or a
-longer one with the direct path retuned for it.
+*Fix.*
+
+- The strobe delay is made of transistors and gate capacitance only. Two
+  minimum inverters, each loaded by about 50 fF of gate, are followed by a
+  0.42/2 um NMOS that discharges 17 fF of gate into the old ramp detector.
+  The inverters slow down from ff to ss more than the decision does and the
+  long-channel ramp less, and their shares were set so that the strobe
+  follows the decision and the master at every corner.
+- The SR latch PMOS gated by set and reset and the master's pass-gate PMOS
+  are lvt devices, and the cross-coupled PMOS of the SR latch is twice as
+  wide. The devices that are off in power-down stay standard, and the
+  powerdown bench reads 5.8 nA at ff (4.8 nA before). In the same copy of
+  the bench the master now settles 2.3 ns after the 1 mV decision at ss.
+- The comparator bench shifts its input pattern to the comparator's own trip
+  point, found by bisection, so that the 1 mV clocks toggle in a mismatch
+  sample as well. The 1 mV edges are measured within their own clock, so a
+  capture that slips a clock now fails the run.
+
+The comparator bench gives (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 1 mV decision (ns)
+     - Retimed, 1 mV / 100 mV (ns)
+     - Strobe margin (ns)
+     - DAC1 mean delay (ns)
+   * - tt
+     - 5.55
+     - 9.56 / 9.56
+     - 4.01
+     - 11.96
+   * - ss
+     - 13.04
+     - 20.14 / 20.14
+     - 7.10
+     - 26.03
+   * - ff
+     - 2.78
+     - 5.90 / 5.90
+     - 3.12
+     - 7.25
+   * - ff at 1.045 V
+     - 3.46
+     - 7.54 / 7.54
+     - 4.08
+     - 9.41
+   * - ss devices, low R and C
+     - 13.06
+     - 20.14 / 20.14
+     - 7.08
+     - 26.02
+   * - ff devices, high R and C
+     - 2.78
+     - 5.90 / 5.90
+     - 3.12
+     - 7.25
+
+The corners are from ``signoff sim signoff/stedra.toml comparator --corner
+CORNER --samples 0`` (ff at 1.045 V with ``--at vdd=1.045``) and the
+crossings from ``scripts/crossing.py``. Both crossings now match their base
+corner to 0.03 ns. The edge spread is at most 2.4 ps and the DAC edge
+asymmetry at most 0.08 ns. The modulator with ss devices and low R and C
+reads 0.4945 FS for +0.5 FS (``python3 scripts/crossing.py modulator
+ss_low_rc``, schematic).
+
+Over ten mismatch samples at tt the strobe margin is 3.53 ns at worst and
+the edge spread 4.3 ps (``signoff sim signoff/stedra.toml comparator
+--corner tt``, schematic), where the circuit before this fix gave 6.32 ns
+with the same bench. The rows ``strobe_margin_mismatch`` and
+``dac_edge_spread_mismatch`` hold these samples, whose trip points lie
+between -20.8 and +8.9 mV. At ss all ten samples capture cleanly (edge spread
+at most 22.3 ps, where the circuit before this fix missed in two), but the
+strobe's own mismatch moves the DAC1 delay between 24.1 and 31.1 ns
+(``signoff sim signoff/stedra.toml comparator --corner ss``, schematic).
+
+The DAC1 delays differ from the ones that the ideal loop in the verification
+notes was tuned with, from 3.6 ns longer with ss devices and low R and C to
+6.0 ns shorter with ff devices and high R and C, so the loop model has to be
+run again with them.
 
 Retiming flip-flops that split on a late decision
 -------------------------------------------------
