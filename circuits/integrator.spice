@@ -1,5 +1,5 @@
 .subckt integrator inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn nref vcm cm_en_n int_run_n avdd vss
-+ rin_l=200.05 rdac_l=200.05 cint_w=56.1
++ rin_l=200.05 rdac_l=200.05 cint_w=56.1 rnull_l=4
 * Non-inverting differentially: sp drives outn and sn drives outp.
 * The summing nodes (sp, sn) and the OTA inputs (gp, gn) are separate ports, and so are the
 * CMFB average (cms) and sense gate (cmg), so that the stability bench can break both loops.
@@ -19,8 +19,13 @@ xrdacn dacn sn vss sky130_fd_pr__res_high_po w=0.35 l={rdac_l}
 
 * INTEGRATING CAPACITORS
 * Bottom plate (c1) on the OTA output, which is the low-impedance node.
-xcp sp outn sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
-xcn sn outp sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
+* C1 passes a DAC step straight to the output before the OTA answers, a zero at gm/C1 (about
+* 5 MHz at ss) in the right half-plane that moved x1 the wrong way for 20 ns after each edge.
+* A resistor of about 1/gm in series cancels it.
+xrnullp sp c1p vss sky130_fd_pr__res_high_po w=0.35 l={rnull_l} $ 4.9 kohm, 1/gm of the OTA at ss
+xrnulln sn c1n vss sky130_fd_pr__res_high_po w=0.35 l={rnull_l} $ matched to xrnullp
+xcp c1p outn sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
+xcn c1n outp sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
 
 * RESET SWITCHES
 * Sized at ss, where DVDD = 1.6 V leaves about 0.3 V over the body-biased threshold.

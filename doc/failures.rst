@@ -414,3 +414,59 @@ sign reads a negative margin. The fault's figures are below (faults check of
      - 0.93 / 1.93
      - 0.23 / 0.44
      - 1.59 / 2.79
+
+Right-half-plane zero of integrator 1
+-------------------------------------
+
+With the DAC halves made symmetric and the single retiming master, the
+transistor spectrum at ss still gave 62.6 dB (1024 clocks, ``make spectrum
+CORNER=ss CLOCKS=1024 BIN=3``, schematic), against 71.6 dB from the ideal
+loop with the same record (model). The noise was raised over the whole band
+and beyond it, with no harmonic standing out, which points at the loop's
+dynamics rather than at a nonlinearity.
+
+*Cause.* C1 carries a DAC step straight to the OTA output before the OTA
+answers. With gm near 0.18 mS at ss and C1 = 6.3 pF this is a zero at
+gm/C1, about 4.5 MHz, in the right half-plane. Averaged over the record, x1
+moved the wrong way for about 20 ns after each DAC edge and only then turned.
+A least-squares fit of x1's change over each clock to the decisions of that
+clock and the one before (``spectrum.txt`` of the same run) put the DAC's
+effective delay into integrator 1 at 67 ns at ss and 38 ns at tt, against
+DAC mid-scale crossings of 28.6 and 15.0 ns. The ideal loop with a 67 ns
+delay at the ss RC product gives 63.1 dB (model), which matches the
+transistors.
+
+*Fix.* A resistor of about 1/gm at ss (4.9 kOhm, res_high_po) in series
+with each C1 cancels the zero. In 300-clock copies of the ss spectrum deck
+the fitted delay fell from 67 ns without it to 30 ns with 4.9 kOhm and
+15 ns with 6.9 kOhm, and the fit's residual fell by a factor of three. At tt
+and ff, where gm is larger, the resistor leaves a small zero in the left
+half-plane, which only shortens the delay. Integrator 1's differential
+phase margin fell from 84.6 to 73.2 degrees at ss, 82.4 to 69.1 at tt and
+82.6 to 71.6 at ff (stability bench, schematic), because C1 and the
+resistor now load the OTA input above the zero.
+
+Slow regeneration of the StrongARM latch at ss
+----------------------------------------------
+
+With the resistor in series with C1, the transistor spectrum at tt rose to
+70.8 dB but the one at ss fell to 52.0 dB with HD2 at -52.5 dBc (1024
+clocks, ``make spectrum CORNER=ss CLOCKS=1024 BIN=3``, schematic, with the
+RC strobe of that time). The clock-by-clock fit of x1 left one clock whose
+error was 300 times the median, as if DAC1 had sat on the wrong reference
+for a third of a period, and x2 was 1.1 mV at its start. The ss record
+before the resistor held one such clock too, at the edge of the window,
+where the Hann window hid most of it.
+
+*Cause.* The latch pair of the StrongARM used standard devices, which at ss
+barely conduct near the metastable point. In a deck of the comparator alone
+at ss with DC inputs the decision took 5.1 ns for 100 mV, 10.8 ns for 1 mV
+and 25.3 ns for 100 uV, a regeneration time constant of about 6 ns, and
+10 uV had not decided within the half period (schematic). About one clock
+in a thousand then still has its decision moving when the strobe comes. The
+master resolves late, and DAC1 switches at an arbitrary time.
+
+*Fix.* The latch pair is lvt, with the PMOS at the lvt minimum L of
+0.35 um. The same deck gives 5.1, 9.2, 10.8 and 13.5 ns for 100 mV, 1 mV,
+100 uV and 10 uV, a time constant near 1 ns, and the strobe margin at ss
+rose from 7.1 to 8.8 ns (comparator bench, schematic).

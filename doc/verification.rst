@@ -22,8 +22,11 @@ We chose r = 1.8, tau_z = 0.21, Cz = 0.1 pF and g = 1.0e-3 with
 0.29, g 0.9e-3 to 1.6e-3) at every case below and on a grid of five RC
 products and six delays, at two tones, and kept the design with the best
 worst case among those whose corners hold 70 dB. At tt this is Rd2 =
-2.10 MOhm, Rz = 31.3 kOhm and Rg = 15.9 MOhm. ``make loop-sqnr`` gives, for
-a 0.5 FS sine over 65536 clocks (model):
+2.10 MOhm, Rz = 31.3 kOhm and Rg = 15.9 MOhm. The delays are those of the
+strobe that follows the transistors (comparator bench and
+``scripts/crossing.py comparator``, schematic), so each crossing carries
+its transistor corner's delay. ``make loop-sqnr`` gives, for a 0.5 FS sine
+over 65536 clocks (model):
 
 .. list-table::
    :header-rows: 1
@@ -36,52 +39,57 @@ a 0.5 FS sine over 65536 clocks (model):
      - x1 / y2 peak (V a side)
    * - tt
      - 1.000
-     - 15.0
-     - 73.65
-     - 70.87
+     - 12.0
+     - 72.65
+     - 71.54
      - 0.055 / 0.051
    * - ss
      - 1.216
-     - 28.7
-     - 72.13
-     - 71.08
-     - 0.048 / 0.042
+     - 26.0
+     - 71.46
+     - 70.73
+     - 0.048 / 0.040
    * - ff
+     - 0.801
+     - 7.25
+     - 74.40
+     - 73.25
+     - 0.068 / 0.066
+   * - ss devices, low R and C
+     - 0.722
+     - 26.0
+     - 68.38
+     - 67.77
+     - 0.102 / 0.158
+   * - ff devices, high R and C
+     - 1.350
+     - 7.25
+     - 67.51
+     - 67.22
+     - 0.044 / 0.038
+   * - ff at 1.045 V
      - 0.801
      - 9.4
      - 75.37
      - 73.78
      - 0.070 / 0.067
-   * - ss devices, low R and C
-     - 0.722
-     - 22.4
-     - 70.12
-     - 69.53
-     - 0.101 / 0.156
-   * - ff devices, high R and C
-     - 1.350
-     - 13.2
-     - 69.46
-     - 69.79
-     - 0.044 / 0.037
-   * - ff at 1.045 V
-     - 0.801
-     - 10.5
-     - 74.36
-     - 73.26
-     - 0.070 / 0.070
 
 Every corner holds 70 dB, but the two crossings of passives against
-transistors fall 0.5 dB short, and 16 of the 30 grid points hold at both
-tones. This is the third recorded attempt:
+transistors fall 2.2 and 2.8 dB short. Four attempts are recorded:
 
 - The plan's values (r = 1.6, tau_z = 0.3, g = 1.6e-3) with the first
   cut's delays (20, 40 and 12.5 ns) gave 61.5 dB with ss devices and low R
   and C, where y2 swung 0.25 V a side.
 - A sweep of r, tau_z and g over those delays gave at best 66.6 dB at the
   crossings, with r = 2.0, tau_z = 0.25 and g = 1.0e-3.
-- With the symmetric DAC's shorter delays and the crossings' own delays and
-  RC products, the best worst case is 69.46 dB (table above).
+- With the symmetric DAC's shorter delays and the delays that the RC strobe
+  then gave at the crossings (22.4 and 13.2 ns), the best worst case was
+  69.46 dB with the present design.
+- With the strobe that follows the transistors the slow devices keep 26 ns
+  when R and C are low, and the fast ones keep 7.25 ns when R and C are
+  high, which widens the span. The sweep's best design (r = 2.0,
+  tau_z = 0.17, g = 1.2e-3) holds 67.56 dB at its worst crossing against
+  67.22 dB for the present one, too little to move three resistors for.
 
 The limit comes from the loop itself. A 1-bit loop is blind to the scale of
 its filter, so what sets its noise transfer function is r times the RC
@@ -90,7 +98,7 @@ product spans 0.72 to 1.35 across the crossings, a factor of 1.87 in the
 effective r, and the slow transistors, which bring the longest delay, meet
 the smallest RC product. A second-order 1-bit loop at OSR 64 peaks near
 74 dB, so no single set of r, tau_z and g keeps 70 dB over that span. The
-corners, which the specification's rows name, hold with 0.9 dB or more.
+corners, which the specification's rows name, hold with 0.7 dB or more.
 
 Crossings
 ---------

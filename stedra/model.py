@@ -36,12 +36,12 @@ RESONATOR = 1.0e-3  # g = T / (Rg C1)
 # RC product against tt, and the DAC delay after CLK (strobe, flip-flop and drivers).
 # Remeasure the delays whenever the DAC drivers change.
 CASES = {
-    "tt": (1.000, 15.0e-9),
-    "ss": (1.216, 28.7e-9),
-    "ff": (0.801, 9.4e-9),
-    "ss_low_rc": (0.722, 22.4e-9),
-    "ff_high_rc": (1.350, 13.2e-9),
-    "ff_1v045": (0.801, 10.5e-9),
+    "tt": (1.000, 12.0e-9),
+    "ss": (1.216, 26.0e-9),
+    "ff": (0.801, 7.25e-9),
+    "ss_low_rc": (0.722, 26.0e-9),
+    "ff_high_rc": (1.350, 7.25e-9),
+    "ff_1v045": (0.801, 9.4e-9),
 }
 GRID_SCALES = (0.722, 0.801, 1.0, 1.216, 1.350)
 GRID_DELAYS = (8e-9, 10e-9, 15e-9, 20e-9, 25e-9, 30e-9)
