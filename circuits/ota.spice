@@ -29,18 +29,28 @@ xccm cms vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, common-mode load onl
 * gate. Both of its outputs sit near a footer VGS, so its systematic offset stays under 1 mV.
 * The tail is mirrored from IBIAS rather than VBN. VBN follows the footer current, which falls at
 * ss where the integral loop is already slowest and rises at ff where its margin is smallest.
-xmtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.63 uA at tt from the IBIAS mirror, 0.51 at ss and 0.74 at ff, off in power-down
-xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for about 1 mV of offset
-xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmeas
-xmlds eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, mismatch refers to the input one to one
-xmldr ear ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmlds
-xmlos vbl eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources into the trim gate when CMS is high
-xmlor emr ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmlos
-xmnmd emr emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ about a footer VGS, like the trim gate (W/L as at 0.42/2); 7.8 um2 because this mirror set most of the offset
-xmnmo vbl emr vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=6 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ matched to xmnmd
-xrint vbl vbz vss sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm, zero near 1 MHz for phase margin at ff
-xcint vbz vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, integral path
-* The integral capacitor is preset along with the trim gate. Through 400 kohm alone it lags VBN by
+* The input side runs at four times the output current. Every device then has four times the area
+* of a 0.3 uA design with the same transconductance and internal poles, which halves the offset.
+* Each diode is two units in parallel and each quarter-current output two units in series. A mirror
+* with units of two lengths showed 7 mV of systematic offset at tt, so a mirror's units share one size.
+xmtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 2.7 uA at tt from the IBIAS mirror, 2.6 at ss and 2.5 at ff, off in power-down
+xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for 0.9 mV of offset (one sigma), weak inversion at 1.3 uA
+xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xmeas
+xmlds1 eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit at 0.67 uA, leaves the pair 0.25 V of VDS at ss
+xmlds2 eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second load unit
+xmldr1 ear ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmlds1
+xmldr2 ear ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmlds2
+xmlos1 stackp eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series source a quarter of the load current into the trim gate
+xmlos2 vbl eas stackp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper unit, 0.10 V of VDSAT against 0.28 V across it at ss
+xmlor1 emr ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the full load current to the NMOS diode, so its pole stays at the load's
+xmlor2 emr ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
+xmnmd1 emr emr vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ diode unit, about a footer VGS like the trim gate, 5 um long because the series output of 10 um lags
+xmnmd2 emr emr vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ second diode unit
+xmnmo1 stackn emr vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ two units in series sink a quarter of the diode current from the trim gate
+xmnmo2 vbl emr stackn vss sky130_fd_pr__nfet_01v8 w=2.1 l=5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ upper unit
+xrint vbl vbz vss sky130_fd_pr__res_high_po w=0.35 l=350 $ 350 kohm, zero near 1.1 MHz for CM phase margin at ff
+xcint vbz vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, integral path, small because VBN presets it and 0.58 pF made VBN late for CM_EN at ss
+* The integral capacitor is preset along with the trim gate. Through 350 kohm alone it lags VBN by
 * more than the time from VBN settling to CM_EN, and the trim gate would drop to it on release.
 xmpre vbl cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the trim gate to VBN while CM_EN is low, and pulls it off in power-down
 xmprez vbz cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the integral capacitor the same way
@@ -64,5 +74,7 @@ cwvsl vsl vss 6f
 cwvft vft vss 3f
 cwcms cms vss 3f
 cwvbl vbl vss 3f
+cwstackp stackp vss 1f
+cwstackn stackn vss 1f
 
 .ends ota

@@ -118,12 +118,109 @@ mismatch reaches the output as an input offset of the amplifier, and the
 amplifier's offset is the CM error. Resizing one group of devices at a time
 showed the mirror as the largest part.
 
-*Fix.* The mirror is 1.3/6 um, the same W/L, so its VGS still matches the
-trim gate. The OTA bench's spread fell to -4.6 to +2.9 mV. The larger mirror
-adds a pole, which cost CM phase margin at ff (56.6 degrees on integrator 2),
-so the integrating capacitor was given a series resistor (400 kOhm with
-0.4 pF, a zero near 1 MHz), which keeps 62 degrees there (stability bench,
-schematic).
+*First fix.* The mirror became 1.3/6 um, the same W/L, so its VGS still
+matched the trim gate. The OTA bench's spread fell to -4.6 to +2.9 mV. The
+larger mirror added a pole, which cost CM phase margin at ff (56.6 degrees on
+integrator 2), so the integrating capacitor was given a series resistor
+(400 kOhm with 0.4 pF, a zero near 1 MHz), which kept 62 degrees there
+(stability bench, schematic).
+
+That was not enough for the wake-up samples. With the IBIAS tail in place,
+sample 5 of the wakeup bench at tt took 2.02 us, because integrator 2's
+common mode ended 5.18 mV above VCM and the comparator's kickback peaked at
+8.47 mV (``signoff sim signoff/stedra.toml wakeup --corner tt``, schematic).
+
+*Remaining cause.* The mirror was no longer the largest part. We ran a scratch
+deck of 32 OTAs on one bias over 16 mismatch samples at tt (512 amplifiers,
+schematic, not kept in the project). It gave 3.70 mV rms of CM error, and
+making one group four times larger at a time put 58 % of the variance in the
+lvt PMOS loads, 27 % in the pair and 14 % in the NMOS mirror. The lvt PMOS
+has the largest threshold mismatch of the devices used (10.9 mV um, against
+5.5 for the lvt NMOS and 3.4 for the standard NMOS).
+
+The loads could not simply grow. Their gate capacitance sets the mirror
+poles, and the integral path carries most of integrator 2's CM loop gain at
+its crossing. A 16/4 um pair cut that margin at ff from 64.1 to 52.7
+degrees, because it raised the amplifier's transconductance, and 2/8 um loads
+on top of it cut it to 41.4 degrees (stability bench, schematic).
+
+*Fix.* The input side now runs at four times the output current. The tail is
+2.7 uA, the pair 16/4 um, and each diode load is two 4/4 um units in
+parallel. The output that feeds the trim gate is two of the same units in
+series, so it carries a quarter of the diode's current, and the NMOS mirror
+divides in the same way with 2.1/5 um units. Every mismatched device has four
+times its former area at its former current density, while the
+transconductance into the trim gate and the diode poles stay about where
+they were. Three details set the sizes:
+
+- Units of one size divide by exactly four. Series units twice as long as
+  their diode's, at the same W/L, gave 7.2 mV (PMOS) and 7.6 mV (NMOS) of
+  systematic offset in the scratch deck.
+- The series NMOS output is a long channel at a quarter of the current, and
+  it lags. With 2.6/6 um units and 300 kOhm, integrator 2 kept 63.7 degrees
+  at ff, and 2.1/5 um units gave 65.8.
+- The integrating capacitor stays at 0.4 pF, because VBN presets it. A
+  0.58 pF capacitor gave 72 degrees at ff, but at ss VBN was still rising at
+  CM_EN, and wake-up took 2.12 us (2.80 us with the input common mode at
+  VCM - 25 mV). The series resistor is 350 kOhm, a zero near 1.1 MHz.
+
+The scratch deck now reads 1.92 mV rms with a mean of -0.62 mV. The other
+figures are below (schematic). The wake-up rows are from the wakeup and
+wakeup_incm benches (``signoff sim signoff/stedra.toml wakeup --corner tt``
+runs the five samples), the margins from the stability bench, the currents
+from the OTA bench and the power from the modulator bench. The changed
+netlist draws other mismatch values for every device, so the samples before
+and after are different circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Wake-up, five samples at tt (us)
+     - 1.567 to 2.023
+     - 1.567 to 1.674
+   * - Final CM over the samples, integrator 1 (mV)
+     - -1.62 to +4.30
+     - -1.19 to +2.52
+   * - Final CM over the samples, integrator 2 (mV)
+     - +0.71 to +5.18
+     - -3.16 to +1.38
+   * - Wake-up at tt, ss and ff, nominal (us)
+     - 1.567, 1.568, 1.567
+     - 1.567, 1.568, 1.567
+   * - Wake-up, input CM at VCM -/+ 25 mV, worst of tt, ss and ff (us)
+     - 1.568 (ss)
+     - 1.568 (ss)
+   * - Integrator 2 CM phase margin, tt / ss / ff (deg)
+     - 86.5 / 124.6 / 64.1
+     - 88.2 / 118.7 / 65.7
+   * - Integrator 1 CM phase margin, tt / ss / ff (deg)
+     - 120.4 / 114.5 / 105.1
+     - 124.0 / 106.6 / 94.4
+   * - OTA bench CM error, ten samples at tt (mV)
+     - -4.74 to +3.18
+     - -4.18 to +2.91
+   * - OTA bench AVDD current, two OTAs and the bias at tt (uA)
+     - 42.2
+     - 48.9
+   * - Active power at tt (uW)
+     - 52.2
+     - 59.2
+
+Ten samples are too few to show the halving, which the 512 amplifiers do.
+With ff devices and high R and C, integrator 2 keeps 64.0 degrees, up from
+57.2 (``python3 scripts/crossing.py stability ff_high_rc``, schematic).
+
+Sample 3 now sets the row. Its integrator 2 sits 19 mV below VCM when CM_EN
+rises, from the footer and replica mismatch that the integrator has not yet
+trimmed. The sense gate is held at VCM until then, so at release the sense
+capacitors carry that error. CMS settles within 4 mV of VCM at once, and the
+outputs follow only as the capacitors discharge, over about a microsecond (a
+copy of the wakeup run at tt with the sense and trim nodes saved, sample 3,
+schematic). This tail, not the offset, is the next limit on the wake-up
+samples.
 
 DAC halves with unequal rise-to-fall differences
 ------------------------------------------------

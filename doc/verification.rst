@@ -113,7 +113,8 @@ crossings still have to be run again on the final one. Of the two the
 retiming change removes a failure that these runs may also have held, and
 the CM change moved integrator 2's CM phase margin with ff devices and high
 R and C from 53.3 to 57.2 degrees (``python3 scripts/crossing.py stability
-ff_high_rc``, schematic).
+ff_high_rc``, schematic). The CM integrator with quarter-current outputs,
+which halved its offset, raised it to 64.0 degrees (the same command).
 
 .. list-table::
    :header-rows: 1
