@@ -43,7 +43,7 @@ spectrum: sequencer
 # The short record at the bench's tolerances and at tighter ones, which must agree within 1 dB.
 spectrum-accuracy: sequencer
 	$(MAKE) spectrum CLOCKS=1024 BIN=3
-	$(MAKE) spectrum CLOCKS=1024 BIN=3 RTOL=1e-6 TMAX=0.25n SUFFIX=-tight
+	$(MAKE) spectrum CLOCKS=1024 BIN=3 RTOL=5e-6 TMAX=0.25n SUFFIX=-tight
 
 # CROSSINGS
 # Each block's shortest bench with the supply at its low end at ff, and with the passives

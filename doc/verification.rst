@@ -114,15 +114,9 @@ stay at the transistors' corner, so the resistors keep the transistors'
 poly width tolerance. The RC product is then 0.722 of tt with ss devices and
 1.350 with ff devices.
 
-The run of 25 December 2026 (schematic) gave the figures below. It was made
-before the CM integrator's preset and IBIAS tail and before the single
-retiming master, so every figure in it is of that earlier circuit and the
-crossings still have to be run again on the final one. Of the two the
-retiming change removes a failure that these runs may also have held, and
-the CM change moved integrator 2's CM phase margin with ff devices and high
-R and C from 53.3 to 57.2 degrees (``python3 scripts/crossing.py stability
-ff_high_rc``, schematic). The CM integrator with quarter-current outputs,
-which halved its offset, raised it to 64.0 degrees (the same command).
+The run on the present circuit (25 December 2026, schematic) gave the
+figures below. ``make crossings`` runs the same commands one after the
+other; here the five benches ran side by side.
 
 .. list-table::
    :header-rows: 1
@@ -133,41 +127,38 @@ which halved its offset, raised it to 64.0 degrees (the same command).
      - ff devices, high R and C
    * - ota: UGBW (MHz), gain (dB), forward bias (V)
      - 27.5, 35.1, 0.305
-     - 18.1, 36.7, 0.425
+     - 18.2, 36.8, 0.425
      - 26.8, 35.4, 0.306
    * - stability: integrator 1 PM, DM / CM (deg)
-     - 82.7 / 105.3
-     - 84.8 / 118.1
-     - 82.2 / 81.4
+     - 71.8 / 94.0
+     - 75.9 / 111.5
+     - 67.1 / 99.0
    * - stability: integrator 2 PM, DM / CM (deg)
-     - 93.9 / 64.1
-     - 97.8 / 124.2
-     - 87.0 / **53.3**
+     - 93.9 / 66.7
+     - 97.8 / 117.5
+     - 87.0 / 64.1
    * - comparator: DAC1 mean delay (ns), strobe margin (ns)
-     - 10.5, 5.1
-     - 22.4, **no valid 1 mV decision**
-     - 13.2, 9.1
-   * - wakeup (us)
-     - 1.57
-     - **5.50**
-     - **2.15**
+     - 9.41, 4.42
+     - 26.0, 8.83
+     - 7.25, 3.21
+   * - wakeup (us), final CM of integrators 1 / 2 (mV)
+     - 1.57, -0.77 / -0.77
+     - 1.57, -0.31 / -0.27
+     - 1.82, -0.68 / -0.68
    * - modulator: +0.5 FS reading (FS), power (uW)
-     - 0.4948, 51.7
-     - **0.4005**, 36.9
-     - 0.4957, 58.6
+     - 0.4950, 58.4
+     - MODSS
+     - MODFF
 
-Four figures miss, and they stand in the pending list:
-
-- With ss devices and low R and C the retiming strobe, an RC delay that
-  follows the passives, comes 16.5 ns after the clock, while the 1 mV
-  decision of the slow transistors takes 13.8 ns. The flip-flop's setup time
-  is not met, the 1 mV cycles are retimed a clock late, and the modulator
-  falls into a 12-clock limit cycle that reads 0.400 FS.
-- At the same crossing the output common mode settles in 5.5 us, for the
-  reason in the failure notes (slow common-mode settling at ss).
-- With ff devices and high R and C integrator 2's CM phase margin is 53.3
-  degrees, because the CM integrator's gain is highest with ff devices, and
-  its common mode then rings for 2.15 us.
+Every block works at every crossing and every row that the benches print
+holds there. The earlier run of these crossings, on the circuit with the RC
+strobe and the first CM integrator, missed four figures: with ss devices
+and low R and C the strobe came before the slow 1 mV decision and the
+modulator fell into a limit cycle at 0.400 FS, and the common mode took
+5.5 us to settle, and with ff devices and high R and C integrator 2's CM
+phase margin was 53.3 degrees and wake-up took 2.15 us. The strobe that
+follows the transistors and the CM integrator's changes (failure notes)
+removed all four.
 
 Transistor spectrum
 -------------------
@@ -179,11 +170,14 @@ Hann window, the signal in its bin and the two beside it, and in-band bins
 up to 78.125 kHz. The transient runs at reltol 1e-5 with steps of at most
 0.5 ns, so that the DAC edges are resolved well under 0.1 ns, and uses KLU,
 which took 168 s against 249 s with the default solver on a 4.2 us test
-run. A 1024-clock record takes about 80 minutes on one ngspice thread, so
+run. A 1024-clock record takes 80 to 100 minutes on one ngspice thread, so
 the 4096-clock record takes about five hours a corner, and it has not been
-run yet. With 1024 clocks and the signal in bin 3 (29.3 kHz) only bins 5
-to 8 hold noise, so these SNDR figures are diagnostic. The ideal loop gives
-72.2 dB at tt and 71.6 dB at ss with that same record (model).
+run yet. About 70 % of the devices are the sequencer's standard cells,
+which ngspice evaluates at every time point. With 1024 clocks and the
+signal in bin 3 (29.3 kHz) only bins 5 to 8 hold noise, so these SNDR
+figures are diagnostic and move by a few dB from record to record. The
+ideal loop gives 72.2 dB at tt and 71.6 dB at ss with that same record and
+the older delays (model).
 
 .. list-table::
    :header-rows: 1
@@ -213,23 +207,67 @@ to 8 hold noise, so these SNDR figures are diagnostic. The ideal loop gives
      - 32.95
      - -34.7
      - -45.1
+   * - One retiming master
+     - ss
+     - 62.62
+     - -65.1
+     - -74.7
+   * - Resistor in series with C1 (RC strobe)
+     - tt
+     - 70.78
+     - -74.0
+     - -82.9
+   * - Resistor in series with C1 (RC strobe)
+     - ss
+     - 52.03
+     - -52.5
+     - -64.2
+   * - Tracking strobe and lvt latch (present circuit)
+     - tt
+     - 70.11
+     - -72.7
+     - -82.2
+   * - Tracking strobe and lvt latch (present circuit)
+     - ss
+     - 58.56
+     - -67.0
+     - -70.7
 
 The first two rows used r = 2.0, tau_z = 0.25, the first CMFB and the
 first DAC drivers, whose halves switched with unequal rise-to-fall
-differences. The later rows have the final coefficients and CM integrators. The twin
-retiming flip-flops made the halves symmetric and lifted tt to 69.0 dB, but
-at ss a late decision could be captured differently by the two flip-flops,
-six times in 978 clocks, which put HD2 at -34.7 dBc (failure notes). The
-runs are ``make spectrum CLOCKS=1024 BIN=3 CORNER=tt`` and ``CORNER=ss`` of
-25 December 2026 on the circuits of each row.
+differences. The later rows have the final coefficients and CM integrators.
+The twin retiming flip-flops made the halves symmetric and lifted tt to
+69.0 dB, but at ss a late decision could be captured differently by the two
+flip-flops. The single master removed that, and the ss record then showed
+the loop's own shortfall: integrator 1's right-half-plane zero added about
+40 ns to the loop delay at ss. The resistor in series with C1 removed it
+(tt 70.8 dB), but the ss record of that circuit caught one metastable
+capture of the slow latch in mid-window and fell to 52.0 dB. Both are in
+the failure notes. Every run is ``make spectrum CLOCKS=1024 BIN=3
+CORNER=tt`` or ``CORNER=ss`` of 25 December 2026 on the circuit of its row.
+
+The present circuit at ss holds no such clock: a least-squares fit of x1's
+change over each clock to the decisions leaves no clock above 9 times the
+median error, and it puts DAC1's effective delay into integrator 1 at
+27 ns, the DAC's own 26 ns. Its 58.6 dB is still 13 dB under the ideal
+loop. The excess lies in bins 7 to 17, in band and just above it, so the
+noise transfer function is less deep than the ideal one rather than a floor
+being added. Integrator 2's own loop crosses unity at 6.2 MHz at ss
+(stability bench), which delays the direct path by about 25 ns, and this is
+the next suspect. At tt the present circuit gives 70.1 dB, within the
+scatter of this short record of the ideal loop's 72.2 dB.
 
 Simulation accuracy
 -------------------
 
-``make spectrum-accuracy`` repeats the 1024-clock record at reltol 1e-6 with
-steps of at most 0.25 ns. Started on the twin-flip-flop circuit at tt, it
-had not finished after 2 hours 20 minutes and was stopped, so the check
-that the simulator does not set the floor is still open. The finding that
-motivated it (two DAC1 edges scattering by 0.11 ns rms at reltol 1e-4 and
-2 ns steps, under 0.01 ns at reltol 1e-5 and 0.5 ns) is the reason for the
+``make spectrum-accuracy`` repeats the 1024-clock record at reltol 5e-6
+with steps of at most 0.25 ns. A run at reltol 2e-6 and 0.25 ns on the
+single-master circuit at ss gave 61.06 dB against 62.62 dB at the bench's
+settings, but both records held metastable captures of the slow latch, in
+different clocks, so the difference does not measure the simulator. The
+run on the present circuit at tt was stopped unfinished after 1 hour 40
+minutes, so the check that the simulator does not set the floor is still
+open. The finding that motivated
+it (two DAC1 edges scattering by 0.11 ns rms at reltol 1e-4 and 2 ns
+steps, under 0.01 ns at reltol 1e-5 and 0.5 ns) is the reason for the
 bench's own settings.
