@@ -147,8 +147,8 @@ other; here the five benches ran side by side.
      - 1.82, -0.68 / -0.68
    * - modulator: +0.5 FS reading (FS), power (uW)
      - 0.4950, 58.4
-     - MODSS
-     - MODFF
+     - 0.4935, 42.0
+     - 0.4957, 65.2
 
 Every block works at every crossing and every row that the benches print
 holds there. The earlier run of these crossings, on the circuit with the RC
