@@ -34,7 +34,7 @@ RESONATOR = 1.0e-3  # g = T / (Rg C1)
 
 # CASES
 # RC product against tt, and the DAC delay after CLK (strobe, flip-flop and drivers).
-# Remeasure the delays whenever the DAC drivers change.
+# Remeasure the delays whenever the strobe or the DAC drivers change.
 CASES = {
     "tt": (1.000, 12.0e-9),
     "ss": (1.216, 26.0e-9),

@@ -43,7 +43,7 @@ The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW 
 
 ### Ideal loop and transistor spectrum
 
-The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. The lower of two tones gives 70.9, 71.1 and 73.8 dB at tt, ss and ff, and 69.5 dB at both crossings of passives against transistors. The 1024-clock transistor spectrum at tt gave 69.0 dB on the circuit before the single retiming master (schematic); the runs on the final circuit and the 4096-clock records are still to come.
+The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. With the delays of the strobe that follows the transistors, the lower of two tones gives 71.5, 70.7 and 73.3 dB at tt, ss and ff, and 67.8 and 67.2 dB at the two crossings of passives against transistors (`make loop-sqnr`, model). The 1024-clock transistor spectrum of the present circuit gives 70.1 dB at tt and 58.6 dB at ss (`make spectrum CLOCKS=1024 BIN=3`, schematic). The ss shortfall is not explained yet, and the 4096-clock records have not been run.
 
 `make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, several hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
