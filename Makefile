@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep spectrum spectrum-accuracy crossings signoff pending clean
+.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-accuracy crossings signoff pending clean
 
 all: sequencer
 
@@ -58,6 +58,19 @@ crossings: sequencer
 			$(PYTHON) scripts/crossing.py $$bench $$case || status=1; \
 		done; \
 	done; exit $$status
+
+# INTEGRATOR TRANSFERS
+# Each integrator's gain and integrator 2's delay in place against the ideal integrators, at the
+# corners and the crossings, which the loop model's cases carry. Outside CI.
+transfer:
+	@status=0; for corner in tt ss ff; do \
+		$(SIGNOFF) sim signoff/stedra.toml transfer --corner $$corner --samples 0 \
+			--out build/transfer/$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim signoff/stedra.toml transfer --corner ff --samples 0 --at vdd=1.045 \
+		--out build/transfer/ff_low_supply || status=1; \
+	for case in ss_low_rc ff_high_rc; do $(PYTHON) scripts/crossing.py transfer $$case || status=1; done; \
+	exit $$status
 
 # IDEAL LOOP
 loop-sqnr:

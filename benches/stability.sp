@@ -17,8 +17,8 @@ xbias ibias vbp vbn nref vcm on off avdd 0 cvb_bias
 xint1 inp inn s1p s1n g1p g1n x1p x1n c1s c1g d1p d1n vbp vbn nref vcm off off avdd 0 integrator
 + rin_l=200.05 rdac_l=200.05 cint_w=56.1 rnull_l=4
 xint2 x1p x1n s2p s2n g2p g2n x2p x2n c2s c2g d2p d2n vbp vbn nref vcm off off avdd 0 integrator2
-+ rin_l=300.58 arm_l=149.79 mid_l=24.16 rz_l=30.49 cz_w=7.0 cint_w=18.3
-xres x2p x2n s1p s1n 0 resonator arm_l=124.66 mid_l=143.96
++ rin_l=300.58 arm_l=149.79 mid_l=22.55 rz_l=25.29 cz_w=9.9 cint_w=25.88
+xres x2p x2n s1p s1n 0 resonator arm_l=61.85 mid_l=106.6
 
 * COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, HELD IN RESET
 xcmp x2p x2n off off d d_n avdd 0 comparator

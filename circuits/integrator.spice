@@ -40,7 +40,7 @@ cwon outn vss 20f
 .ends integrator
 
 .subckt integrator2 inp inn sp sn gp gn outp outn cms cmg dacp dacn vbp vbn nref vcm cm_en_n int_run_n avdd vss
-+ rin_l=300.58 arm_l=149.79 mid_l=24.16 rz_l=30.49 cz_w=7.0 cint_w=18.3
++ rin_l=300.58 arm_l=149.79 mid_l=22.55 rz_l=25.29 cz_w=9.9 cint_w=25.88
 * The second integrator, with Rd2 as a T network and the direct path Rz in series with C2.
 * Resistor lengths are for w=0.35 res_high_po, as above.
 
@@ -57,12 +57,15 @@ xrd2 dacp dacn sp sn vss dac2_network arm_l={arm_l} mid_l={mid_l}
 * INTEGRATING CAPACITORS AND DIRECT PATH
 * Rz sits on the summing-node side so that the MIM bottom plate stays on the OTA output.
 * Cz across Rz keeps OTA2's feedback capacitive above 1/(2 pi Rz C2), for phase margin.
-xrzp sp zp vss sky130_fd_pr__res_high_po w=0.35 l={rz_l}
-xrzn sn zn vss sky130_fd_pr__res_high_po w=0.35 l={rz_l}
-xczp sp zp sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w}
-xczn sn zn sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w}
-xcp zp outn sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
-xcn zn outp sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w}
+* The OTA's inputs load the summing node with about 3.8 pF, so OTA2's loop crosses unity at only
+* 6 to 9 MHz and its output lags the ideal integrator's by 15 to 22 ns (transfer bench). A larger
+* C2 with a smaller Rz shortens that lag; the loop model carries what is left.
+xrzp sp zp vss sky130_fd_pr__res_high_po w=0.35 l={rz_l} $ 26.1 kohm, tau_z 0.35 of the period with C2
+xrzn sn zn vss sky130_fd_pr__res_high_po w=0.35 l={rz_l} $ matched to xrzp
+xczp sp zp sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w} $ 0.2 pF, Rz Cz 5 ns
+xczn sn zn sky130_fd_pr__cap_mim_m3_1 w={cz_w} l={cz_w} $ matched to xczp
+xcp zp outn sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w} $ 1.34 pF, twice the swing's need against OTA2's input load
+xcn zn outp sky130_fd_pr__cap_mim_m3_1 w={cint_w} l={cint_w} $ matched to xcp
 
 * RESET SWITCHES
 * Across C2 and Rz together, sized as in the first integrator.
@@ -78,9 +81,9 @@ cwzp zp vss 5f
 cwzn zn vss 5f
 .ends integrator2
 
-.subckt dac2_network dacp dacn sp sn vss arm_l=149.79 mid_l=24.16
-* Rd2 as a T network: two 150 kohm arms a side and a 25 kohm middle (12.5 kohm to the
-* differential ground) make 2.1 Mohm of transresistance from short strips. A single 2.1 Mohm
+.subckt dac2_network dacp dacn sp sn vss arm_l=149.79 mid_l=22.55
+* Rd2 as a T network: two 150 kohm arms a side and a 23.4 kohm middle (11.7 kohm to the
+* differential ground) make 2.22 Mohm of transresistance from short strips. A single 2.2 Mohm
 * strip is an RC line of several hundred ns.
 xrap dacp midp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
 xrbp midp sp vss sky130_fd_pr__res_high_po w=0.35 l={arm_l}
@@ -91,10 +94,10 @@ cwmp midp vss 5f
 cwmn midn vss 5f
 .ends dac2_network
 
-.subckt resonator xp xn sp sn vss arm_l=124.66 mid_l=143.96
+.subckt resonator xp xn sp sn vss arm_l=61.85 mid_l=106.6
 * Rg from X2 back to S1, negative: X2P feeds S1N and X2N feeds S1P.
-* Each 1 Mohm arm is a chain of eight 125 kohm pieces, so that the benches see its delay.
-* The 144 kohm middle puts 72 kohm to the differential ground, for 15.9 Mohm of transresistance.
+* Each 500 kohm arm is a chain of eight 62.5 kohm pieces, so that the benches see its delay.
+* The 107 kohm middle puts 53.5 kohm to the differential ground, for 5.67 Mohm of transresistance.
 xarmxp xp gmidp vss resonator_arm piece_l={arm_l}
 xarmsn gmidp sn vss resonator_arm piece_l={arm_l}
 xarmxn xn gmidn vss resonator_arm piece_l={arm_l}
@@ -104,7 +107,7 @@ cwgp gmidp vss 5f
 cwgn gmidn vss 5f
 .ends resonator
 
-.subckt resonator_arm a b vss piece_l=124.66
+.subckt resonator_arm a b vss piece_l=61.85
 xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
 xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
 xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}

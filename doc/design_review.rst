@@ -117,11 +117,14 @@ named in the last column.
      - serious
      - Direct path Rz in series with C2 (Cz across it) and a resonator Rg,
        with r, tau_z and g chosen by sweeping the ideal loop over the
-       corners, the crossings and a grid of RC products and delays.
+       corners, the crossings and a grid of RC products and delays. The
+       loop's cases also carry integrator 2's lag (14 to 21 ns) and both
+       integrators' gains in place, which the transfer bench measures.
      - ``make loop-sqnr`` and ``make loop-sweep`` (ideal loop in
        ``stedra/model.py``), with the known-answer tests in
-       ``tests/test_model.py``. The model's ``sndr`` rows wait for the loop
-       model (pending).
+       ``tests/test_model.py``; ``make transfer`` (transfer bench, tests in
+       ``tests/test_transfer.py``). The model's ``sndr`` rows wait for the
+       loop model (pending).
    * - 13
      - The CM loop has about 20 dB of DC gain against replica errors of a
        few percent, so integrator 1's CM ends 30 mV high at ss, 13 mV low at
@@ -143,9 +146,12 @@ named in the last column.
      - Without Cz the feedback above 1/(2 pi Rz C2) is Rz into the 0.3 to
        0.5 pF at S2, which costs OTA2 about 30 degrees.
      - serious
-     - Cz = 0.1 pF across Rz.
+     - Cz across Rz (now 0.2 pF with C2 = 1.34 pF). The OTA's inputs in
+       fact put about 3.8 pF on S2, which makes OTA2's loop slow rather than
+       unstable; C2 was doubled against it (failure notes).
      - ``int2_dm_pm`` row, stability bench with Rz, Cz, the resonator and
-       the comparator as loads
+       the comparator as loads; integrator 2's lag printed by the transfer
+       bench (``make transfer``)
    * - 16
      - An input common mode 25 mV off VCM reaches the outputs through the
        inverters' own CM gain, and the CM settles through C1 slowly enough

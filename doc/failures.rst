@@ -567,3 +567,45 @@ master resolves late, and DAC1 switches at an arbitrary time.
 0.35 um. The same deck gives 5.1, 9.2, 10.8 and 13.5 ns for 100 mV, 1 mV,
 100 uV and 10 uV, a time constant near 1 ns, and the strobe margin at ss
 rose from 7.1 to 8.8 ns (comparator bench, schematic).
+
+Integrator 2 lags the ideal integrator
+--------------------------------------
+
+With the lvt latch, the transistor spectrum gave 70.1 dB at tt but 58.6 dB
+at ss (1024 clocks, ``make spectrum CORNER=ss CLOCKS=1024 BIN=3``,
+schematic), with no metastable clock and x1's fitted delay equal to the
+DAC's. A least-squares fit of x2's change over each clock to the two
+decisions that act in it (``spectrum.txt`` of that run) put 28 % of the
+decision's effect on x2 into the following clock at ss, where the ideal loop
+with the same 26 ns DAC delay puts 11 %. The fitted clock-to-clock loop, run
+closed over 4096 clocks, gave 63.6 dB at ss and 68.0 dB at tt, and with only
+that one coefficient taken from the ideal loop 70.2 dB at ss. A 1024-clock
+record holds only five noise bins, so the same fitted loop gives 59 to 65 dB
+at ss from one 1024-clock record to the next.
+
+*Cause.* The OTA's DTMOS inputs put about 3.8 pF on integrator 2's summing
+node, against the 0.3 to 0.5 pF that the plan assumed and a C2 of only
+0.67 pF. At the frequencies where OTA2's loop crosses unity the feedback is
+mostly Rz, so the feedback factor is small and the loop crosses at only
+6.2 MHz at ss (stability bench). The transfer bench, which drives each DAC
+with the loops closed and divides the result by the ideal active-RC
+transfer, showed integrator 2's output lagging the ideal one by 22.3 ns at
+ss, 15.5 ns at tt and 14.7 ns at ff, with 0.73 of its gain, on the direct
+path and the integral path alike (schematic). Integrator 1, with its 6.3 pF,
+had 0.91 of its gain and no lag. The lag adds to the DAC's delay, so the
+loop at ss worked with about 48 ns where its coefficients were chosen for
+26 ns. Comparator kickback on X2, the other candidate, is small: its
+decision-dependent part is 0.15 to 0.48 mV a clock edge, and an ideal buffer
+in front of the comparator in a diagnostic copy moved the fitted loop by
+1.6 dB.
+
+*Fix.* C2 is doubled to 1.34 pF with Rz, Cz and Rg scaled to match, which
+raises the feedback factor and brings integrator 2's lag at ss to 20.9 ns
+and its gain to 0.81. A larger Rz alone (tau_z = 0.4 at the old C2) made
+the lag longer, 27.5 ns at ss, because Rz is the feedback at the crossing.
+The loop model now carries each case's lag and both gains from the transfer
+bench, and r, tau_z and g were chosen again with it: r = 1.7, tau_z = 0.35,
+Cz = 0.2 pF and g = 2.8e-3 on the halved swing (verification notes). In
+400-clock diagnostic copies of the spectrum deck with the sequencer's cells
+replaced by ideal sources, the fitted loop rose from 62.2 to 69.5 dB at ss
+and from 68.0 to 69.9 dB at tt.

@@ -10,72 +10,74 @@ Ideal loop
 
 The ideal continuous-time loop (``stedra/model.py``) advances both
 integrators, the direct path Rz with Cz and the resonator exactly over each
-clock, in segments split at the DAC edges. It takes each case's RC product
-against tt and its DAC delay, the mean of DAC1's four mid-scale crossings
-after CLK from the comparator bench. The crossings' RC products come from a
-200 kOhm res_high_po and a 56.1 um MIM square simulated with the crossing
-runner's model files (below), and their delays from the comparator bench run
-at those crossings.
+clock, in segments split at the DAC edges. Each case takes its RC product
+against tt, its DAC delay (the mean of DAC1's four mid-scale crossings after
+CLK from the comparator bench), and from the transfer bench (below) the gain
+of each integrator in place against the ideal integrator and the lag of
+integrator 2's output. The comparator sees what the ideal loop held that lag
+earlier, which for a 1-bit loop is the same as a DAC that much later, so the
+model adds the lag to the DAC delay. Integrator 1's small phase, a lead of
+up to 7 ns at tt from its nulling resistor, is not carried. The crossings'
+RC products come from a 200 kOhm res_high_po and a 56.1 um MIM square
+simulated with the crossing runner's model files (below), and their delays
+from the comparator and transfer benches run at those crossings.
 
-We chose r = 1.8, tau_z = 0.21, Cz = 0.1 pF and g = 1.0e-3 with
-``make loop-sweep``, which ran 256 designs (r 1.5 to 2.2, tau_z 0.15 to
-0.29, g 0.9e-3 to 1.6e-3) at every case below and on a grid of five RC
-products and six delays, at two tones, and kept the design with the best
-worst case among those whose corners hold 70 dB. At tt this is Rd2 =
-2.10 MOhm, Rz = 31.3 kOhm and Rg = 15.9 MOhm. The delays are those of the
-strobe that follows the transistors (comparator bench and
-``scripts/crossing.py comparator``, schematic), so each crossing carries
-its transistor corner's delay. ``make loop-sqnr`` gives, for a 0.5 FS sine
-over 65536 clocks (model):
+We chose r = 1.7, tau_z = 0.35, Cz = 0.2 pF and g = 2.8e-3 with the lags and
+gains of each candidate's own circuit: the transfer bench ran every
+candidate's C2 and Rz at all six cases, and the model swept r (1.4 to 2.2)
+and g at each of them (diagnostic copies of the bench and ``stedra.model``;
+the runs are in the failure notes). C2 is 1.34 pF, so at tt Rd2 =
+2.22 MOhm, Rz = 26.1 kOhm and Rg = 5.67 MOhm. ``make loop-sqnr`` gives, for
+a 0.5 FS sine over 65536 clocks (model, 25 December 2026):
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - RC product
-     - DAC delay (ns)
+     - DAC + integrator 2 delay (ns)
+     - Gains, integrator 1 / 2
      - SQNR, 30.4 kHz (dB)
      - SQNR, 24.9 kHz (dB)
-     - x1 / y2 peak (V a side)
    * - tt
      - 1.000
-     - 12.0
-     - 72.65
-     - 71.54
-     - 0.055 / 0.051
+     - 12.0 + 14.5
+     - 0.926 / 0.826
+     - 74.18
+     - 72.13
    * - ss
      - 1.216
-     - 26.0
-     - 71.46
-     - 70.73
-     - 0.048 / 0.040
+     - 26.0 + 20.9
+     - 0.910 / 0.812
+     - 70.94
+     - 70.59
    * - ff
      - 0.801
-     - 7.25
-     - 74.40
-     - 73.25
-     - 0.068 / 0.066
+     - 7.25 + 13.9
+     - 0.909 / 0.805
+     - 74.28
+     - 72.34
    * - ss devices, low R and C
      - 0.722
-     - 26.0
-     - 68.38
-     - 67.77
-     - 0.102 / 0.158
+     - 26.0 + 16.6
+     - 0.892 / 0.788
+     - 66.31
+     - 65.85
    * - ff devices, high R and C
      - 1.350
-     - 7.25
-     - 67.51
-     - 67.22
-     - 0.044 / 0.038
+     - 7.25 + 16.2
+     - 0.935 / 0.831
+     - 68.31
+     - 66.98
    * - ff at 1.045 V
      - 0.801
-     - 9.4
-     - 75.37
-     - 73.78
-     - 0.070 / 0.067
+     - 9.4 + 14.1
+     - 0.908 / 0.804
+     - 73.99
+     - 72.31
 
 Every corner holds 70 dB, but the two crossings of passives against
-transistors fall 2.2 and 2.8 dB short. Four attempts are recorded:
+transistors fall 4.2 and 3.0 dB short. Five attempts are recorded:
 
 - The plan's values (r = 1.6, tau_z = 0.3, g = 1.6e-3) with the first
   cut's delays (20, 40 and 12.5 ns) gave 61.5 dB with ss devices and low R
@@ -84,12 +86,15 @@ transistors fall 2.2 and 2.8 dB short. Four attempts are recorded:
   crossings, with r = 2.0, tau_z = 0.25 and g = 1.0e-3.
 - With the symmetric DAC's shorter delays and the delays that the RC strobe
   then gave at the crossings (22.4 and 13.2 ns), the best worst case was
-  69.46 dB with the present design.
+  69.46 dB with the design of that time.
 - With the strobe that follows the transistors the slow devices keep 26 ns
   when R and C are low, and the fast ones keep 7.25 ns when R and C are
-  high, which widens the span. The sweep's best design (r = 2.0,
-  tau_z = 0.17, g = 1.2e-3) holds 67.56 dB at its worst crossing against
-  67.22 dB for the present one, too little to move three resistors for.
+  high, which widens the span. The best design then held 67.56 dB at its
+  worst crossing, against 67.22 dB for r = 1.8, tau_z = 0.21, g = 1.0e-3.
+- With integrator 2's lag carried, every case's delay grows by 14 to 21 ns
+  and the span of delays widens again. Among the candidates whose corners
+  hold 70 dB, the best worst crossing was 65.85 dB (the present design,
+  above); designs that raise the crossings to 67 dB drop ss to 68 to 69 dB.
 
 The limit comes from the loop itself. A 1-bit loop is blind to the scale of
 its filter, so what sets its noise transfer function is r times the RC
@@ -98,7 +103,57 @@ product spans 0.72 to 1.35 across the crossings, a factor of 1.87 in the
 effective r, and the slow transistors, which bring the longest delay, meet
 the smallest RC product. A second-order 1-bit loop at OSR 64 peaks near
 74 dB, so no single set of r, tau_z and g keeps 70 dB over that span. The
-corners, which the specification's rows name, hold with 0.7 dB or more.
+corners, which the specification's rows name, hold with 0.6 dB or more.
+
+Integrator transfers
+--------------------
+
+``make transfer`` runs the transfer bench at tt, ss, ff, ff at 1.045 V and
+the two crossings. With both integrators running and their loops closed, it
+drives DAC2's nodes and then DAC1's with 1 V of differential AC, solves the
+two responses for each integrator's own transfer, and divides each by the
+ideal active-RC transfer of the loop model at the RC product that a test
+resistor and capacitor in the same deck measure. It prints each transfer's
+gain at 1 MHz and its delay, the phase at 5 MHz over 2 pi f. On the present
+circuit (25 December 2026, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - RC product
+     - Integrator 1 gain, delay (ns)
+     - Integrator 2 gain, delay (ns)
+   * - tt
+     - 1.0045
+     - 0.926, -7.0
+     - 0.826, 14.5
+   * - ss
+     - 1.2218
+     - 0.910, 0.5
+     - 0.812, 20.9
+   * - ff
+     - 0.8048
+     - 0.909, -2.8
+     - 0.805, 13.9
+   * - ff at 1.045 V
+     - 0.8048
+     - 0.908, -2.4
+     - 0.804, 14.1
+   * - ss devices, low R and C
+     - 0.7253
+     - 0.892, 5.0
+     - 0.788, 16.6
+   * - ff devices, high R and C
+     - 1.3557
+     - 0.935, -12.2
+     - 0.831, 16.2
+
+Integrator 2's figures are those of its DAC path; its input from x1 agrees
+within 0.1 ns and 0.006. On the circuit before C2 was doubled the same bench
+gave integrator 2 0.73 of its gain and 15.5, 22.3 and 14.7 ns of lag at tt,
+ss and ff. On that circuit T / (1 + T), from integrator 2's loop gain in
+the stability bench, gave lags 1.5 to 2.5 ns shorter.
 
 Crossings
 ---------
@@ -222,12 +277,12 @@ the older delays (model).
      - 52.03
      - -52.5
      - -64.2
-   * - Tracking strobe and lvt latch (present circuit)
+   * - Tracking strobe and lvt latch, C2 = 0.67 pF
      - tt
      - 70.11
      - -72.7
      - -82.2
-   * - Tracking strobe and lvt latch (present circuit)
+   * - Tracking strobe and lvt latch, C2 = 0.67 pF
      - ss
      - 58.56
      - -67.0
@@ -246,16 +301,16 @@ capture of the slow latch in mid-window and fell to 52.0 dB. Both are in
 the failure notes. Every run is ``make spectrum CLOCKS=1024 BIN=3
 CORNER=tt`` or ``CORNER=ss`` of 25 December 2026 on the circuit of its row.
 
-The present circuit at ss holds no such clock: a least-squares fit of x1's
-change over each clock to the decisions leaves no clock above 9 times the
-median error, and it puts DAC1's effective delay into integrator 1 at
-27 ns, the DAC's own 26 ns. Its 58.6 dB is still 13 dB under the ideal
-loop. The excess lies in bins 7 to 17, in band and just above it, so the
-noise transfer function is less deep than the ideal one rather than a floor
-being added. Integrator 2's own loop crosses unity at 6.2 MHz at ss
-(stability bench), which delays the direct path by about 25 ns, and this is
-the next suspect. At tt the present circuit gives 70.1 dB, within the
-scatter of this short record of the ideal loop's 72.2 dB.
+The circuit with the lvt latch and C2 = 0.67 pF held no such clock at ss:
+a least-squares fit of x1's change over each clock to the decisions leaves
+no clock above 9 times the median error, and it puts DAC1's effective delay
+into integrator 1 at 27 ns, the DAC's own 26 ns. Its 58.6 dB was still
+13 dB under the ideal loop, with the excess in bins 7 to 17, in band and
+just above it, so the noise transfer function was less deep than the ideal
+one. The cause was integrator 2's lag, which the failure notes describe;
+C2 was doubled and the loop's coefficients chosen again with the lag
+carried. At tt that circuit gave 70.1 dB, within the scatter of this short
+record of the ideal loop's 72.2 dB.
 
 Simulation accuracy
 -------------------

@@ -24,27 +24,34 @@ FULL_SCALE = 0.6  # V differential, equal to one DAC level
 R1 = 200e3  # R1 and Rd1
 C1 = 6.3e-12
 R2 = 300e3
-C2 = 0.67e-12
+C2 = 1.34e-12  # twice the swing's need, against OTA2's input load
 
 # CHOSEN COEFFICIENTS
-RATIO = 1.8  # r = b2 / (a1 a2)
-TAU_Z = 0.21  # Rz C2 / T
-CZ = 0.1e-12
-RESONATOR = 1.0e-3  # g = T / (Rg C1)
+RATIO = 1.7  # r = b2 / (a1 a2)
+TAU_Z = 0.35  # Rz C2 / T
+CZ = 0.2e-12
+RESONATOR = 2.8e-3  # g = T / (Rg C1), on integrator 2's swing
 
 # CASES
-# RC product against tt, and the DAC delay after CLK (strobe, flip-flop and drivers).
-# Remeasure the delays whenever the strobe or the DAC drivers change.
+# Each case holds the RC product against tt, the DAC delay after CLK (strobe, flip-flop and
+# drivers), and from the transfer bench each integrator's gain in place against the ideal
+# integrator and integrator 2's delay. Integrator 2's OTA loop crosses unity at 6 to 9 MHz, so its
+# output lags the ideal one by 14 to 21 ns; the comparator then sees what the ideal loop held that
+# much earlier, which is the same loop with the DAC that much later. Integrator 1's own phase
+# (a small lead from its nulling resistor) is not carried.
+# Remeasure the delays whenever the strobe, the DAC drivers or the integrators change.
 CASES = {
-    "tt": (1.000, 12.0e-9),
-    "ss": (1.216, 26.0e-9),
-    "ff": (0.801, 7.25e-9),
-    "ss_low_rc": (0.722, 26.0e-9),
-    "ff_high_rc": (1.350, 7.25e-9),
-    "ff_1v045": (0.801, 9.4e-9),
+    # name: (RC product, DAC delay, integrator 2 delay, integrator 1 gain, integrator 2 gain)
+    "tt": (1.000, 12.0e-9, 14.5e-9, 0.926, 0.826),
+    "ss": (1.216, 26.0e-9, 20.9e-9, 0.910, 0.812),
+    "ff": (0.801, 7.25e-9, 13.9e-9, 0.909, 0.805),
+    "ss_low_rc": (0.722, 26.0e-9, 16.6e-9, 0.892, 0.788),
+    "ff_high_rc": (1.350, 7.25e-9, 16.2e-9, 0.935, 0.831),
+    "ff_1v045": (0.801, 9.4e-9, 14.1e-9, 0.908, 0.804),
 }
 GRID_SCALES = (0.722, 0.801, 1.0, 1.216, 1.350)
-GRID_DELAYS = (8e-9, 10e-9, 15e-9, 20e-9, 25e-9, 30e-9)
+GRID_DELAYS = (20e-9, 25e-9, 30e-9, 35e-9, 40e-9, 48e-9)  # DAC and integrator 2 together
+GRID_GAINS = (0.92, 0.81)  # integrators 1 and 2 in place, as at the corners
 
 # First cut's DAC1 at ss, mid-scale crossings after CLK: P rise, P fall, N rise, N fall
 ASYMMETRIC_EDGES = (36.3e-9, 39.6e-9, 33.8e-9, 40.4e-9)
@@ -63,8 +70,8 @@ CORNERS = ("tt", "ss", "ff")
 
 # SWEEP
 SWEEP_RATIOS = tuple(np.round(np.arange(1.5, 2.25, 0.1), 2))
-SWEEP_TAU_Z = tuple(np.round(np.arange(0.15, 0.30, 0.02), 2))
-SWEEP_RESONATORS = (0.9e-3, 1.0e-3, 1.2e-3, 1.6e-3)
+SWEEP_TAU_Z = tuple(np.round(np.arange(0.25, 0.46, 0.05), 2))
+SWEEP_RESONATORS = (2.0e-3, 2.8e-3, 3.6e-3)
 
 
 # LOOP
@@ -167,16 +174,19 @@ class Design:
         if not np.isfinite(self.resonator) or self.resonator < 0:
             raise ModelError(f"g cannot be negative, not {self.resonator}")
 
-    def loop(self, scale=1.0):
-        """Coefficients with every RC product multiplied by scale."""
+    def loop(self, scale=1.0, gain1=1.0, gain2=1.0):
+        """Coefficients with every RC product multiplied by scale, and each integrator's
+        transfer by its gain in place."""
         if not np.isfinite(scale) or scale <= 0:
             raise ModelError(f"RC scale must be above zero, not {scale}")
+        if not (np.isfinite(gain1) and np.isfinite(gain2) and 0 < gain1 <= 1.5 and 0 < gain2 <= 1.5):
+            raise ModelError(f"integrator gains must lie in (0, 1.5], not {gain1} and {gain2}")
         a1 = PERIOD / (R1 * C1)
         a2 = PERIOD / (R2 * C2)
         return Loop(
-            a1=a1 / scale,
-            a2=a2 / scale,
-            b2=self.ratio * a1 * a2 / scale,
+            a1=a1 * gain1 / scale,
+            a2=a2 * gain2 / scale,
+            b2=self.ratio * a1 * a2 * gain2 / scale,
             g=self.resonator / scale,
             tau_z=self.tau_z * scale,
             tau_c=self.tau_z * self.cz / C2 * scale,
@@ -391,9 +401,13 @@ class Stepper:
 
 @dataclass(frozen=True)
 class Case:
+    """edges are the DAC's after the instant whose y2 the comparator takes, so they carry
+    integrator 2's delay as well as the DAC's own."""
     name: str
     scale: float
     edges: DacEdges
+    gain1: float = 1.0
+    gain2: float = 1.0
 
     @property
     def delay_label(self):
@@ -416,12 +430,12 @@ class Result:
 def case(name):
     if name not in CASES:
         raise ModelError(f"unknown case {name!r}; cases are {', '.join(CASES)}")
-    scale, delay = CASES[name]
-    return Case(name, scale, DacEdges.single(delay))
+    scale, dac_delay, lag, gain1, gain2 = CASES[name]
+    return Case(name, scale, DacEdges.single(dac_delay + lag), gain1, gain2)
 
 
 def grid_cases():
-    return [Case(f"grid_k{scale:.3f}_td{delay * 1e9:g}", scale, DacEdges.single(delay))
+    return [Case(f"grid_k{scale:.3f}_td{delay * 1e9:g}", scale, DacEdges.single(delay), *GRID_GAINS)
             for scale, delay in itertools.product(GRID_SCALES, GRID_DELAYS)]
 
 
@@ -452,7 +466,8 @@ def simulate(designs, cases, tone=TONE, points=POINTS, settle=SETTLE, amplitude=
     tone_bin = signal_bin(points, tone)
     frequency = spectrum.bin_frequency(points, tone_bin, CLOCK)
     pairs = [(design, item) for design in designs for item in cases]
-    jobs = [Job(design.loop(item.scale), item.edges, amplitude, frequency) for design, item in pairs]
+    jobs = [Job(design.loop(item.scale, item.gain1, item.gain2), item.edges, amplitude, frequency)
+            for design, item in pairs]
 
     results = []
     side = FULL_SCALE / 2
@@ -532,11 +547,14 @@ def _cases(design, cases, points, out):
     print(_design_line(design), file=out)
     print(f"SQNR at {AMPLITUDE:g} FS, {points} points: main tone {_tone_label(TONE, points)}, "
           f"low tone {_tone_label(LOW_TONE, points)}; peaks are V a side at the main tone", file=out)
-    print(f"{'case':<22} {'k':>6} {'td ns':>20} {'SQNR dB':>8} {'low dB':>7} {'x1 V':>7} {'y2 V':>7}", file=out)
+    print("k is the RC product against tt, td the DAC delay with integrator 2's, g1 and g2 the integrators' "
+          "gains in place", file=out)
+    print(f"{'case':<22} {'k':>6} {'td ns':>20} {'g1':>6} {'g2':>6} {'SQNR dB':>8} {'low dB':>7} {'x1 V':>7} "
+          f"{'y2 V':>7}", file=out)
     for result, other in zip(main, low):
         item = result.case
-        print(f"{item.name:<22} {item.scale:6.3f} {item.delay_label:>20} {result.sqnr_db:8.2f} "
-              f"{other.sqnr_db:7.2f} {result.x1_peak:7.4f} {result.y2_peak:7.4f}", file=out)
+        print(f"{item.name:<22} {item.scale:6.3f} {item.delay_label:>20} {item.gain1:6.3f} {item.gain2:6.3f} "
+              f"{result.sqnr_db:8.2f} {other.sqnr_db:7.2f} {result.x1_peak:7.4f} {result.y2_peak:7.4f}", file=out)
 
 
 def _asymmetry(design, points, out):

@@ -134,14 +134,38 @@ def test_rc_scale_moves_every_coefficient():
 
 
 def test_components_at_tt():
-    # Rd2 = R1 C1 R2 / (r T), Rz = tau_z T / C2, Rg = T / (g C1)
+    # Rd2 = R1 C1 R2 / (r T), Rz = tau_z T / C2, Rg = T / (g C1), with C2 = 1.34 pF
     parts = Design(ratio=2.0, tau_z=0.25, cz=0.1e-12, resonator=1e-3).components()
     assert parts["Rd2"] == pytest.approx(1.89e6)
-    assert parts["Rz"] == pytest.approx(37.31e3, rel=1e-4)
+    assert parts["Rz"] == pytest.approx(18.657e3, rel=1e-4)
     assert parts["Rg"] == pytest.approx(15.873e6, rel=1e-4)
     loop = Design(ratio=2.0, tau_z=0.25, cz=0.1e-12).loop()
     assert loop.a1 == pytest.approx(0.079365, rel=1e-5)
-    assert loop.tau_c == pytest.approx(37.31e3 * 0.1e-12 / PERIOD, rel=1e-4)
+    assert loop.a2 == pytest.approx(0.248756, rel=1e-5)
+    assert loop.tau_c == pytest.approx(18.657e3 * 0.1e-12 / PERIOD, rel=1e-4)
+
+
+def test_integrator_gains_scale_their_own_coefficients():
+    nominal = Design().loop()
+    loop = Design().loop(1.0, 0.9, 0.8)
+    assert loop.a1 == pytest.approx(0.9 * nominal.a1)
+    assert loop.a2 == pytest.approx(0.8 * nominal.a2)
+    assert loop.b2 == pytest.approx(0.8 * nominal.b2)
+    assert loop.g == nominal.g and loop.tau_z == nominal.tau_z
+    swapped = Design().loop(1.0, 0.8, 0.9)
+    assert swapped.a1 != loop.a1 and swapped.a2 != loop.a2
+    for gains in ((0.0, 1.0), (1.0, -0.5), (np.nan, 1.0), (1.0, 2.0)):
+        with pytest.raises(ModelError):
+            Design().loop(1.0, *gains)
+
+
+def test_case_adds_integrator_2_delay_to_the_dac_delay():
+    from stedra.model import CASES
+    scale, dac_delay, lag, gain1, gain2 = CASES["ss"]
+    item = case("ss")
+    assert item.edges.mean == pytest.approx(dac_delay + lag)
+    assert (item.gain1, item.gain2) == (gain1, gain2)
+    assert lag > 0 and gain2 < gain1
 
 
 def test_asymmetric_dac_costs_sqnr_at_ss():
