@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-accuracy crossings signoff pending clean
+.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending clean
 
 all: sequencer
 
@@ -39,6 +39,13 @@ spectrum: sequencer
 	$(SIGNOFF) sim signoff/stedra.toml spectrum --corner $(CORNER) --samples 0 \
 		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
 		--out build/spectrum/$(CORNER)-$(CLOCKS)$(SUFFIX)
+
+# Diagnostic: the same record with ideal sources and one XSPICE flip-flop in place of the
+# sequencer's standard cells, about five times faster.
+spectrum-fast:
+	$(SIGNOFF) sim signoff/stedra.toml spectrum_fast --corner $(CORNER) --samples 0 \
+		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
+		--out build/spectrum-fast/$(CORNER)-$(CLOCKS)$(SUFFIX)
 
 # The short record at the bench's tolerances and at tighter ones, which must agree within 1 dB.
 spectrum-accuracy: sequencer

@@ -58,7 +58,7 @@ xrd2 dacp dacn sp sn vss dac2_network arm_l={arm_l} mid_l={mid_l}
 * Rz sits on the summing-node side so that the MIM bottom plate stays on the OTA output.
 * Cz across Rz keeps OTA2's feedback capacitive above 1/(2 pi Rz C2), for phase margin.
 * The OTA's inputs load the summing node with about 3.8 pF, so OTA2's loop crosses unity at only
-* 6 to 9 MHz and its output lags the ideal integrator's by 15 to 22 ns (transfer bench). A larger
+* 7 to 11 MHz and its output lags the ideal integrator's by 14 to 21 ns (transfer bench). A larger
 * C2 with a smaller Rz shortens that lag; the loop model carries what is left.
 xrzp sp zp vss sky130_fd_pr__res_high_po w=0.35 l={rz_l} $ 26.1 kohm, tau_z 0.35 of the period with C2
 xrzn sn zn vss sky130_fd_pr__res_high_po w=0.35 l={rz_l} $ matched to xrzp

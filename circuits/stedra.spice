@@ -10,7 +10,7 @@ xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn nref vcm cm_en_n i
 * a2 = 0.25 with 300 kohm and 1.34 pF, b2 = 0.034 with 2.22 Mohm, r = b2/(a1 a2) = 1.7
 * tau_z = Rz C2 / T = 0.35 with 26.1 kohm, and Cz = 0.2 pF across Rz
 * C2 is twice the 0.67 pF that the swing needs: OTA2's 3.8 pF input hangs on its summing node,
-* and the larger C2 (and smaller Rz) keep its loop's delay near 15 to 21 ns.
+* and the larger C2 (and smaller Rz) keep its lag near 14 to 21 ns.
 xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn nref vcm cm_en_n int_run_n avdd vss integrator2
 + rin_l=300.58 arm_l=149.79 mid_l=22.55 rz_l=25.29 cz_w=9.9 cint_w=25.88
 

@@ -169,9 +169,12 @@ stay at the transistors' corner, so the resistors keep the transistors'
 poly width tolerance. The RC product is then 0.722 of tt with ss devices and
 1.350 with ff devices.
 
-The run on the present circuit (25 December 2026, schematic) gave the
-figures below. ``make crossings`` runs the same commands one after the
-other; here the five benches ran side by side.
+The ota and comparator figures below are from the run of 25 December 2026
+on the circuit with C2 = 0.67 pF, which these two benches do not contain.
+The stability, wakeup and modulator figures are from ``make crossings
+CROSSING_BENCHES="stability wakeup modulator"`` on the present circuit, run
+later the same day (schematic). ``make crossings`` runs the same commands
+one after the other.
 
 .. list-table::
    :header-rows: 1
@@ -185,25 +188,25 @@ other; here the five benches ran side by side.
      - 18.2, 36.8, 0.425
      - 26.8, 35.4, 0.306
    * - stability: integrator 1 PM, DM / CM (deg)
-     - 71.8 / 94.0
-     - 75.9 / 111.5
-     - 67.1 / 99.0
+     - 71.9 / 94.5
+     - 76.1 / 109.9
+     - 67.1 / 99.9
    * - stability: integrator 2 PM, DM / CM (deg)
-     - 93.9 / 66.7
-     - 97.8 / 117.5
-     - 87.0 / 64.1
+     - 83.0 / 76.6
+     - 84.8 / 120.9
+     - 81.3 / 69.1
    * - comparator: DAC1 mean delay (ns), strobe margin (ns)
      - 9.41, 4.42
      - 26.0, 8.83
      - 7.25, 3.21
    * - wakeup (us), final CM of integrators 1 / 2 (mV)
-     - 1.57, -0.77 / -0.77
-     - 1.57, -0.31 / -0.27
-     - 1.82, -0.68 / -0.68
+     - 1.57, -0.79 / -0.78
+     - 1.57, -0.47 / -0.40
+     - 1.83, -0.67 / -0.66
    * - modulator: +0.5 FS reading (FS), power (uW)
-     - 0.4950, 58.4
-     - 0.4935, 42.0
-     - 0.4957, 65.2
+     - 0.4945, 58.4
+     - 0.4945, 42.5
+     - 0.4955, 65.3
 
 Every block works at every crossing and every row that the benches print
 holds there. The earlier run of these crossings, on the circuit with the RC
@@ -226,13 +229,21 @@ up to 78.125 kHz. The transient runs at reltol 1e-5 with steps of at most
 0.5 ns, so that the DAC edges are resolved well under 0.1 ns, and uses KLU,
 which took 168 s against 249 s with the default solver on a 4.2 us test
 run. A 1024-clock record takes 80 to 100 minutes on one ngspice thread, so
-the 4096-clock record takes about five hours a corner, and it has not been
-run yet. About 70 % of the devices are the sequencer's standard cells,
-which ngspice evaluates at every time point. With 1024 clocks and the
-signal in bin 3 (29.3 kHz) only bins 5 to 8 hold noise, so these SNDR
-figures are diagnostic and move by a few dB from record to record. The
-ideal loop gives 72.2 dB at tt and 71.6 dB at ss with that same record and
-the older delays (model).
+the 4096-clock record takes five to six hours a corner. About 70 % of the
+devices are the sequencer's standard cells, which ngspice evaluates at every
+time point and which take about 80 % of the run time. With 1024 clocks and
+the signal in bin 3 (29.3 kHz) only bins 5 to 8 hold noise, so these SNDR
+figures are diagnostic and move by several dB from record to record: twenty
+1024-clock records of the present ideal loop, started 200 to 4000 clocks
+into one run, give 69.2 to 80.4 dB at tt (median 73.5) and 66.4 to 77.9 dB
+at ss (median 71.1) (model).
+
+``make spectrum-fast`` runs the same deck with a stand-in for the
+sequencer: ideal sources at the step table's times for the enables and one
+XSPICE flip-flop that retimes DEC AND READY on the CLK falling edge, as the
+sequencer does. The analog macro is unchanged. It is a diagnostic bench,
+about three to five times faster than the macro's, and its records are not
+the specification's transistor spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +298,21 @@ the older delays (model).
      - 58.56
      - -67.0
      - -70.7
+   * - C2 = 1.34 pF, loop chosen with integrator 2's lag (present circuit)
+     - tt
+     - 65.01
+     - -68.0
+     - -77.1
+   * - C2 = 1.34 pF, loop chosen with integrator 2's lag (present circuit)
+     - ss
+     - 69.68
+     - -75.2
+     - -81.8
+   * - Present circuit, stand-in sequencer (``make spectrum-fast``)
+     - tt
+     - 67.87
+     - -76.2
+     - -80.0
 
 The first two rows used r = 2.0, tau_z = 0.25, the first CMFB and the
 first DAC drivers, whose halves switched with unequal rise-to-fall
@@ -299,7 +325,8 @@ the loop's own shortfall: integrator 1's right-half-plane zero added about
 (tt 70.8 dB), but the ss record of that circuit caught one metastable
 capture of the slow latch in mid-window and fell to 52.0 dB. Both are in
 the failure notes. Every run is ``make spectrum CLOCKS=1024 BIN=3
-CORNER=tt`` or ``CORNER=ss`` of 25 December 2026 on the circuit of its row.
+CORNER=tt`` or ``CORNER=ss`` of 25 December 2026 on the circuit of its row,
+except the last, which is ``make spectrum-fast CLOCKS=1024 BIN=3 CORNER=tt``.
 
 The circuit with the lvt latch and C2 = 0.67 pF held no such clock at ss:
 a least-squares fit of x1's change over each clock to the decisions leaves
@@ -312,6 +339,21 @@ C2 was doubled and the loop's coefficients chosen again with the lag
 carried. At tt that circuit gave 70.1 dB, within the scatter of this short
 record of the ideal loop's 72.2 dB.
 
+On the present circuit the ss record gives 69.7 dB, inside the spread of
+the ideal loop's short records. The two tt records give 65.0 dB with the
+sequencer's cells and 67.9 dB with the stand-in, both under the lowest of
+the ideal loop's twenty tt records (69.2 dB); their bits part within the
+settling clocks, so they are two draws of the same loop, and why both sit
+low is not found yet. Two 4096-clock diagnostic copies of the earlier
+1024-clock decks, edited to the present integrator 2 and resonator values,
+with the sequencer's cells replaced by ideal sources and the decisions read
+from the comparator's D, gave 74.11 dB at tt (HD2 -82.0 dBc) and 69.82 dB
+at ss (HD2 -75.9 dBc) with the signal in bin 13 (schematic). They are not
+make targets. ``make spectrum CLOCKS=4096 BIN=7`` and ``make spectrum-fast
+CLOCKS=4096 BIN=7`` at tt and ss were started on 25 December 2026 and had
+not finished when these notes were written, so the specification's 4096-clock
+figure is still open.
+
 Simulation accuracy
 -------------------
 
@@ -319,10 +361,16 @@ Simulation accuracy
 with steps of at most 0.25 ns. A run at reltol 2e-6 and 0.25 ns on the
 single-master circuit at ss gave 61.06 dB against 62.62 dB at the bench's
 settings, but both records held metastable captures of the slow latch, in
-different clocks, so the difference does not measure the simulator. The
-run on the present circuit at tt was stopped unfinished after 1 hour 40
-minutes, so the check that the simulator does not set the floor is still
-open. The finding that motivated
+different clocks, so the difference does not measure the simulator. On the
+circuit with C2 = 0.67 pF the tighter run at tt was stopped unfinished after
+1 hour 40 minutes. On the present circuit it was started at tt on 25
+December 2026 beside the bench-tolerance record (65.01 dB, above) and had
+not finished when these notes were written; a run of the same pair on the
+stand-in deck was stopped to free cores for CI. The check that the simulator
+does not set the floor is still open. Since two records part within their
+settling clocks, a 1024-clock pair is two draws of a spread several dB wide,
+so the comparison within 1 dB may need more than one record a tolerance.
+The finding that motivated
 it (two DAC1 edges scattering by 0.11 ns rms at reltol 1e-4 and 2 ns
 steps, under 0.01 ns at reltol 1e-5 and 0.5 ns) is the reason for the
 bench's own settings.

@@ -35,7 +35,7 @@ RESONATOR = 2.8e-3  # g = T / (Rg C1), on integrator 2's swing
 # CASES
 # Each case holds the RC product against tt, the DAC delay after CLK (strobe, flip-flop and
 # drivers), and from the transfer bench each integrator's gain in place against the ideal
-# integrator and integrator 2's delay. Integrator 2's OTA loop crosses unity at 6 to 9 MHz, so its
+# integrator and integrator 2's delay. Integrator 2's OTA loop crosses unity at 7 to 11 MHz, so its
 # output lags the ideal one by 14 to 21 ns; the comparator then sees what the ideal loop held that
 # much earlier, which is the same loop with the DAC that much later. Integrator 1's own phase
 # (a small lead from its nulling resistor) is not carried.

@@ -43,9 +43,9 @@ The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW 
 
 ### Ideal loop and transistor spectrum
 
-The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product and the DAC's measured delay. `make loop-sqnr` prints its SQNR for a -6 dBFS sine over 65536 clocks, and `make loop-sweep` chose the coefficients: r = 1.8 (Rd2 2.10 MOhm), tau_z = 0.21 (Rz 31.3 kOhm, Cz 0.1 pF) and g = 1.0e-3 (Rg 15.9 MOhm). These model figures use ideal OTAs and no noise. With the delays of the strobe that follows the transistors, the lower of two tones gives 71.5, 70.7 and 73.3 dB at tt, ss and ff, and 67.8 and 67.2 dB at the two crossings of passives against transistors (`make loop-sqnr`, model). The 1024-clock transistor spectrum of the present circuit gives 70.1 dB at tt and 58.6 dB at ss (`make spectrum CLOCKS=1024 BIN=3`, schematic). The ss shortfall is not explained yet, and the 4096-clock records have not been run.
+The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product, the DAC's measured delay, and integrator 2's lag and both integrators' gains in place from the transfer bench (`make transfer`): OTA2's loop crosses unity at only 7 to 11 MHz because the OTA's inputs put about 3.8 pF on its summing node, so integrator 2 lags the ideal one by 14 to 21 ns. `make loop-sqnr` prints the loop's SQNR for a -6 dBFS sine over 65536 clocks. The coefficients are r = 1.7 (Rd2 2.22 MOhm), tau_z = 0.35 (Rz 26.1 kOhm with C2 = 1.34 pF, Cz 0.2 pF) and g = 2.8e-3 (Rg 5.67 MOhm). These model figures have no noise. The lower of two tones gives 72.1, 70.6 and 72.3 dB at tt, ss and ff, and 65.9 and 67.0 dB at the two crossings of passives against transistors (`make loop-sqnr`, model). The 1024-clock transistor spectrum gives 65.0 dB at tt and 69.7 dB at ss (`make spectrum CLOCKS=1024 BIN=3`, schematic), figures that move by several dB from record to record; the 4096-clock records are still running.
 
-`make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, several hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
+`make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, five to six hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), `make spectrum-fast` runs the same record with a stand-in for the sequencer's standard cells (diagnostic, several times faster), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
 ## Set-up
 
