@@ -20,17 +20,17 @@ Every figure below is from the schematic (transistor level, kit models, junction
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4950 | ff | modulator |
+| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4945 | ff | modulator |
 | Active power | at most 120 uW | 59.6 | tt | modulator |
 | OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 15.4 | ss | ota |
 | OTA DC gain | at least 34 dB | 35.1 | ff | ota |
 | DTMOS forward bias | at most 0.45 V | 0.420 | ss | ota |
-| Integrator 1 phase margin, DM / CM | at least 60 deg | 69.1 / 96.4 | tt / ff | stability |
-| Integrator 2 phase margin, DM / CM | at least 60 deg | 89.0 / 65.7 | tt / ff | stability |
+| Integrator 1 phase margin, DM / CM | at least 60 deg | 69.2 / 97.1 | tt / ff | stability |
+| Integrator 2 phase margin, DM / CM | at least 60 deg | 81.0 / 75.2 | tt / ff | stability |
 | Wake-up, CM within 10 mV and READY | at most 2 us | 1.57 | ss | wakeup |
 | Wake-up, input CM at VCM -/+ 25 mV | at most 2 us | 1.57 | ss | wakeup_incm |
-| Wake-up over five mismatch samples | at most 2 us | 1.74 | tt sample 1 | wakeup |
-| AVDD current in power-down | at most 200 nA | 6.4 | ff | powerdown |
+| Wake-up over five mismatch samples | at most 2 us | 1.75 | tt sample 1 | wakeup |
+| AVDD current in power-down | at most 200 nA | 6.6 | ff | powerdown |
 | DAC edge spread, 1 mV against 100 mV | at most 50 ps | 4.8 | ff | comparator |
 | DAC edge spread over ten mismatch samples | at most 50 ps | 5.4 | tt sample 3 | comparator |
 | Strobe after the slowest 1 mV decision | at least 2 ns | 3.2 | ff | comparator |
@@ -39,7 +39,7 @@ Every figure below is from the schematic (transistor level, kit models, junction
 | DAC halves' edge asymmetry | at most 0.2 ns | 0.078 | ss | comparator |
 | DAC2 current 60 ns after an edge | at least 99 % | 100 | tt | dac2_settle |
 
-The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW from 21.0 MHz, forward bias up to 0.355 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback is caught by the CM phase-margin row (-120.7 to -147.1 degrees).
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW from 21.0 MHz, forward bias up to 0.355 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback is caught by the CM phase-margin row (-110.6 to -142.2 degrees).
 
 ### Ideal loop and transistor spectrum
 
