@@ -343,8 +343,13 @@ On the present circuit the ss record gives 69.7 dB, inside the spread of
 the ideal loop's short records. The two tt records give 65.0 dB with the
 sequencer's cells and 67.9 dB with the stand-in, both under the lowest of
 the ideal loop's twenty tt records (69.2 dB); their bits part within the
-settling clocks, so they are two draws of the same loop, and why both sit
-low is not found yet. Two 4096-clock diagnostic copies of the earlier
+settling clocks, so they are two draws of the same loop. A least-squares
+fit of x1's and x2's change over each clock of the ``make spectrum``
+records to the input, the two decisions that act in it and the states, run
+closed as a clock-to-clock loop, gives 70.0 dB at tt and 72.8 dB at ss over
+4096 clocks, and 67.2 to 80.1 dB at tt over twenty 1024-clock records. The
+tt records' shortfall is therefore not in the loop's linear dynamics, and
+its cause is not found yet. Two 4096-clock diagnostic copies of the earlier
 1024-clock decks, edited to the present integrator 2 and resonator values,
 with the sequencer's cells replaced by ideal sources and the decisions read
 from the comparator's D, gave 74.11 dB at tt (HD2 -82.0 dBc) and 69.82 dB
