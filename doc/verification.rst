@@ -368,13 +368,35 @@ single-master circuit at ss gave 61.06 dB against 62.62 dB at the bench's
 settings, but both records held metastable captures of the slow latch, in
 different clocks, so the difference does not measure the simulator. On the
 circuit with C2 = 0.67 pF the tighter run at tt was stopped unfinished after
-1 hour 40 minutes. On the present circuit it was started at tt on 25
-December 2026 beside the bench-tolerance record (65.01 dB, above) and had
-not finished when these notes were written; a run of the same pair on the
-stand-in deck was stopped to free cores for CI. The check that the simulator
-does not set the floor is still open. Since two records part within their
-settling clocks, a 1024-clock pair is two draws of a spread several dB wide,
-so the comparison within 1 dB may need more than one record a tolerance.
+1 hour 40 minutes.
+
+On the present circuit ``make spectrum CORNER=tt CLOCKS=1024 BIN=3`` and the
+same record at reltol 5e-6 with steps of at most 0.25 ns (``make spectrum
+... RTOL=5e-6 TMAX=0.25n``, the second half of ``make spectrum-accuracy``)
+of 25 December 2026 gave (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances
+     - SNDR (dB)
+     - HD2 (dBc)
+     - Floor (dBFS a bin)
+   * - reltol 1e-5, steps up to 0.5 ns
+     - 65.01
+     - -68.0
+     - -77.1
+   * - reltol 5e-6, steps up to 0.25 ns
+     - 64.91
+     - -67.7
+     - -77.0
+
+The two bitstreams are equal for the first 895 analysed clocks and differ
+in 38 of the 1024, and the SNDR moves by 0.1 dB, so the simulator's own
+accuracy is not what sets the floor at tt. The tighter record took 2 hours
+6 minutes on one thread against about 100 minutes. The pair at ss has not been
+run.
+
 The finding that motivated
 it (two DAC1 edges scattering by 0.11 ns rms at reltol 1e-4 and 2 ns
 steps, under 0.01 ns at reltol 1e-5 and 0.5 ns) is the reason for the
