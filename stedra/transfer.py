@@ -18,7 +18,7 @@ from stedra import model
 
 GAIN_FREQUENCY = 1e6  # Hz, where the OTA loops still have a large gain
 DELAY_FREQUENCY = 5e6  # Hz, half the clock, where the loop's timing is decided
-NOMINAL_R = 200e3  # test resistor as drawn
+NOMINAL_R = model.R1  # test resistor as drawn, integrator 1's input resistor
 NOMINAL_C = model.C1  # test capacitor as drawn
 
 
@@ -84,7 +84,7 @@ def ratio(frequency, measured, reference):
     quotient = np.asarray(measured, dtype=complex) / np.asarray(reference, dtype=complex)
     if not np.all(np.isfinite(quotient)):
         raise TransferError("non-finite transfer")
-    if abs(np.angle(quotient[0])) > np.pi / 2 - 0.3 and abs(np.angle(quotient[0])) < np.pi / 2 + 0.3:
+    if abs(abs(np.angle(quotient[0])) - np.pi / 2) < 0.3:
         raise TransferError("the transfer's sign is undecided at the lowest frequency")
     if quotient[0].real < 0:
         quotient = -quotient
