@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending clean
+.PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending clean
 
-all: sequencer
+all: sequencer layout
 
 # SEQUENCER NETLIST
 sequencer: $(SEQ)/sequencer.spice
@@ -16,6 +16,23 @@ $(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $@
+
+# OTA CORE LAYOUT
+# Magic draws the core from the kit's device generators. The GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout
+
+layout: $(LAYOUT)/ota.gds
+
+$(LAYOUT)/ota.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota.tcl > magic.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+
+# Picture of the drawn core for the docs, committed.
+layout-png: $(LAYOUT)/ota.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/ota_layout.png
 
 # TESTS
 test: sequencer
@@ -87,7 +104,7 @@ loop-sweep:
 	$(PYTHON) -m stedra.model sweep
 
 # SIGN-OFF
-signoff: sequencer
+signoff: sequencer layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

@@ -42,6 +42,7 @@ rshift_n shift_n inn 1meg
 ishift_p 0 inp dc 0
 ishift_n 0 inn dc 0
 xota inp inn outp outn cms cms vbp vbn nref vcm cm_en_n avdd 0 ota
+xwells inp inn avdd 0 ota_wells
 cload_p outp 0 2p
 cload_n outn 0 2p
 
@@ -62,6 +63,7 @@ ldc2_n outp2 inn2 1g
 cgnd2_p inp2 0 1
 cgnd2_n inn2 0 1
 xota2 inp2 inn2 outp2 outn2 cms2 cmg2 vbp vbn nref vcm cm_en_n avdd 0 ota
+xwells2 inp2 inn2 avdd 0 ota_wells
 cload2_p outp2 0 2p
 cload2_n outn2 0 2p
 

@@ -8,6 +8,7 @@
 
 * OTA
 xota gp gn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss ota
+xwells gp gn avdd vss ota_wells
 
 * INPUT RESISTORS
 xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}
@@ -46,6 +47,7 @@ cwon outn vss 20f
 
 * OTA
 xota gp gn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss ota
+xwells gp gn avdd vss ota_wells
 
 * INPUT RESISTORS
 xrinp inp sp vss sky130_fd_pr__res_high_po w=0.35 l={rin_l}

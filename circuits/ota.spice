@@ -1,22 +1,26 @@
 .subckt ota inp inn outp outn cms cmg vbp vbn nref vcm cm_en_n avdd vss
 
+* Each device is written as m fingers of its drawn width, as the drawn core extracts. Written
+* with nf, the kit's model gives the 1 um footer fingers 9% more current at ss. mult scales the
+* kit's mismatch to the whole device, which m alone leaves at one finger's.
+
 * DTMOS INVERTERS
 * inp drives outn and inn drives outp. Each body is tied to its own gate.
-xmnp outn inp vsl inp sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ 8 uA near VGS 0.36 V, L 1.5 keeps 34 dB at ff and 70 C
-xmpp outn inp vdl inp sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9 $ 4 uA at VSG 0.42 V at ss and 0 C, which keeps ugbw near 15 MHz there
-xmnn outp inn vsl inn sky130_fd_pr__nfet_01v8_lvt w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ matched to xmnp
-xmpn outp inn vdl inn sky130_fd_pr__pfet_01v8_lvt w=180 l=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9 $ matched to xmpp
+xmnp outn inp vsl inp sky130_fd_pr__nfet_01v8_lvt w=15 l=1.5 m=8 mult=8 ad=2.175 as=2.175 pd=15.29 ps=15.29 $ 8 uA near VGS 0.36 V, L 1.5 keeps 34 dB at ff and 70 C
+xmpp outn inp vdl inp sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1.5 m=8 mult=8 ad=3.2625 as=3.2625 pd=22.79 ps=22.79 $ 4 uA at VSG 0.42 V at ss and 0 C, which keeps ugbw near 15 MHz there
+xmnn outp inn vsl inn sky130_fd_pr__nfet_01v8_lvt w=15 l=1.5 m=8 mult=8 ad=2.175 as=2.175 pd=15.29 ps=15.29 $ matched to xmnp
+xmpn outp inn vdl inn sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1.5 m=8 mult=8 ad=3.2625 as=3.2625 pd=22.79 ps=22.79 $ matched to xmpp
 
 * CVB CLAMP
 * At ss the replica cannot reach its current and turns the header fully on. The IR drop of
 * xrhead then sets the current, and it keeps the PMOS forward bias near 0.42 V.
-xmhead vdh vbp avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 uA in triode at tt, L 0.25 for ff leakage with the gate at AVDD
+xmhead vdh vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=16 mult=16 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ 16 uA in triode at tt, L 0.25 for ff leakage with the gate at AVDD
 xrhead vdh vdl vss sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.9 kohm, 75 mV at ss with about 8 uA
-xmfoot vsl vbn vft vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 14 of 16 footer fingers on the replica gate, 1 uA each at tt
-xmtrim vsl vbl vft vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers on the integrator, a 12% trim range
+xmfoot vsl vbn vft vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=14 mult=14 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ 14 of 16 footer fingers on the replica gate, 1 uA each at tt
+xmtrim vsl vbl vft vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ 2 fingers on the integrator, a 12% trim range
 
 * CMFB SENSE
-xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 27 mV across it at ss and 9 mV at ff, triode at every corner
+xmsense vft cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 m=16 mult=16 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ 27 mV across it at ss and 9 mV at ff, triode at every corner
 xmhold cmg cm_en_n vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the sense gate to VCM while CM_EN is low
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ 1 Mohm, keeps the in-place gain
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=995 $ matched to xrsp
@@ -33,9 +37,9 @@ xccm cms vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, common-mode load onl
 * of a 0.3 uA design with the same transconductance and internal poles, which halves the offset.
 * Each diode is two units in parallel and each quarter-current output two units in series. A mirror
 * with units of two lengths showed 7 mV of systematic offset at tt, so a mirror's units share one size.
-xmtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 2.7 uA at tt from the IBIAS mirror, 2.6 at ss and 2.5 at ff, off in power-down
-xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for 0.9 mV of offset (one sigma), weak inversion at 1.3 uA
-xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xmeas
+xmtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 m=2 mult=2 ad=0.406 as=0.406 pd=3.09 ps=3.09 $ 2.7 uA at tt from the IBIAS mirror, 2.6 at ss and 2.5 at ff, off in power-down
+xmeas eas cmg tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ 64 um2 for 0.9 mV of offset (one sigma), weak inversion at 1.3 uA
+xmear ear vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ matched to xmeas
 xmlds1 eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit at 0.67 uA, leaves the pair 0.25 V of VDS at ss
 xmlds2 eas eas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second load unit
 xmldr1 ear ear avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmlds1
@@ -54,27 +58,5 @@ xcint vbz vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, integral path, smal
 * more than the time from VBN settling to CM_EN, and the trim gate would drop to it on release.
 xmpre vbl cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the trim gate to VBN while CM_EN is low, and pulls it off in power-down
 xmprez vbz cm_en_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the integral capacitor the same way
-
-* WELL DIODES
-* The kit has no n-well to substrate model, so ps2dn stands in for every n-well.
-* The p-well to deep n-well junctions are capacitors taken from the kit's pw2dn card at 0.55 V
-* reverse. The card carries a series resistance of picoohms on its anode, which makes ngspice's
-* matrix singular when the anode is a signal node. Their leakage is femtoamps.
-cdpwp inp avdd 110f $ p-well of xmnp, 320 um2 and 72 um
-cdpwn inn avdd 110f $ p-well of xmnn
-xddnw vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=960 perim=130 $ deep n-well under both p-wells
-xdnwp vss inp sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=90 $ n-well of xmpp
-xdnwn vss inn sky130_fd_pr__model__parasitic__diode_ps2dn area=480 perim=90 $ n-well of xmpn
-xdnwh vss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=50 $ n-well of xmhead and the integrator loads
-
-* WIRE ESTIMATES
-cwvdl vdl vss 6f
-cwvdh vdh vss 3f
-cwvsl vsl vss 6f
-cwvft vft vss 3f
-cwcms cms vss 3f
-cwvbl vbl vss 3f
-cwstackp stackp vss 1f
-cwstackn stackn vss 1f
 
 .ends ota

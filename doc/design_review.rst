@@ -176,14 +176,15 @@ named in the last column.
        their own.
      - minor
      - A common-centroid row of their own.
-     - layout LVS of the OTA core (not drawn yet, pending)
+     - The drawn core (``make layout``), with the sense pair in its own
+       ABBA row, matched by LVS in ``signoff run signoff/ota.toml``
    * - 20
      - A core-alone UGBW bench biased from ideal gate voltages would not
        follow IBIAS.
      - minor
      - The OTA configuration's bench biases the extracted core from the
        schematic CVB bias.
-     - ``ota_ugbw`` row of the OTA configuration (not built yet, pending)
+     - ``ota_ugbw`` row of the OTA configuration, on the extracted core
    * - 21
      - The decks included the standard-cell SPICE by an absolute kit path.
      - minor

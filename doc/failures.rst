@@ -609,3 +609,39 @@ Cz = 0.2 pF and g = 2.8e-3 on the halved swing (verification notes). In
 400-clock diagnostic copies of the spectrum deck with the sequencer's cells
 replaced by ideal sources, the fitted loop rose from 62.2 to 69.5 dB at ss
 and from 68.0 to 69.9 dB at tt.
+
+Late wake-up at ss with the drawn OTA
+-------------------------------------
+
+With the extracted core in both integrators, the wake-up at ss took 2.33 us,
+and 2.43 us with the input common mode 25 mV above VCM, against 1.57 us on
+the schematic (wakeup and wakeup_incm benches at ss, extracted layout).
+After CM_EN, integrator 2's output common mode stayed 15 to 20 mV high and
+fell only as fast as the CM integrator's integral path.
+
+*Cause.* VBN rose 80 to 100 ns later than on the schematic. Both OTAs'
+footer gates, trim-gate presets and integral-capacitor presets hang on VBN,
+and the extraction adds about 90 fF an OTA to what the half-OTA header copy
+(8 uA) has to charge. When CM_EN released the sense gate, the outputs were
+still 40 mV high, while the CMFB average, held at VCM until then and
+filtered by its 0.6 us RC, read low. The CM integrator drove the trim gate
+the wrong way, and the integral path needed a microsecond to come back. A
+smaller second cause: the replicas were written with nf, and for nf the
+kit's model gives a 1 um footer finger 9 % more current than the
+finger-by-finger devices of the extraction, so VBN was set for a stronger
+footer than the drawn one.
+
+*Fix.* The header copy and the N replica in the CVB bias are now a whole
+OTA's (16 uA), which charges VBN about twice as fast, and every multi-finger
+device of the OTA and the bias is written finger by finger (m), as the
+extraction sees it, with mult set to the same count. The kit's model scales
+its mismatch by the mult parameter and not by m, and with m alone one tt
+mismatch sample kept integrator 1's common mode 20 mV low for the whole
+6 us record. Wake-up at ss is then 1.57 us, set by READY, with both common
+modes within 5 mV, at most 1.57 us over five ss mismatch samples and 1.90 us
+over five tt samples (``signoff sim signoff/stedra.toml wakeup``, extracted
+layout). Three other attempts were run at ss on the extracted core. The m
+form alone gave 2.32 us. An integral-capacitor preset switch 2.4 times wider
+gave 2.42 us, because VBN then charged that capacitor sooner and rose later
+still. Releasing CM_EN one clock later passed at 1.57 us, but one of five ss
+mismatch samples took 2.39 us.

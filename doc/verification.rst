@@ -359,6 +359,55 @@ CLOCKS=4096 BIN=7`` at tt and ss were started on 25 December 2026 and had
 not finished when these notes were written, so the specification's 4096-clock
 figure is still open.
 
+Drawn OTA core
+--------------
+
+``make layout`` draws the OTA core in Magic from the kit's device
+generators and writes build/layout/ota.gds, and ``make layout-png`` makes
+the picture in doc/ota_layout.png from that GDS. The core measures
+127.3 um by 111.1 um, 14147 um2 (``ota.area_um2`` of ``signoff run
+signoff/ota.toml``, drawn layout). It has four parts:
+
+- The NMOS DTMOS pair in deep n-well, A B B A with a dummy at each end.
+  Each device's two units share one p-well tapped to its gate, and the
+  p-well of xmnp is a ring around that of xmnn, split from it by an n-well
+  moat. An n-well ring and n-tap ring at AVDD close the deep n-well.
+- The PMOS DTMOS pair above it, A B B A with dummies. The well of xmpn wraps
+  that of xmpp, the other way round from the NMOS pair, so each input
+  carries one outer and one inner well. The header and its resistor sit
+  above the row.
+- The passives east of the pairs: the two 1 MOhm sense resistors
+  interleaved, the integral resistor, and the four MIM capacitors.
+- The CMFB row along the bottom: footer and trim, sense device, the CM
+  integrator's pair in a common-centroid row of its own (A B B A with
+  dummies), its PMOS loads in one symmetric row and its NMOS mirror.
+
+A channel between the two pairs carries the inputs and outputs on met3 and
+met4, and its output tracks run straight into the passives' pads. Every
+port leaves on a met3 pin at the west edge. The extraction gives
+206 fF on INP and 210 fF on INN (Magic, C only).
+
+``signoff run signoff/ota.toml`` of 26 December 2026 ends SIGNOFF PASS:
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match of 34 devices and 13 ports, and the planted fault of the two NMOS
+input p-wells drawn as one caught by LVS. The extracted core alone, with
+2 pF on each output, gives a unity-gain bandwidth of 23.8 MHz at tt,
+14.9 MHz at ss and 23.2 MHz at ff (extracted layout), against 24.5 MHz at
+tt on the schematic with the same bench (``signoff sim signoff/ota.toml ota
+--corner tt --schematic``). Its deck holds the schematic CVB bias, fed
+through the bench's IBIAS mirror, and the well junctions below as
+schematics, which signoff notes as kit devices in no layout. Antenna and
+density rules were not run.
+
+Magic's extraction gives every well a flat area capacitance of 0.12 fF/um2
+to the substrate or the deep n-well, and no junction. The ``ota_wells``
+subcircuit, which sits beside the OTA in both integrators and in the core's
+bench, adds the junctions and their leakage at the drawn areas and
+perimeters: the kit's ``ps2dn`` diode for the deep n-well and for each
+n-well, and for each p-well the ``pw2dn`` capacitance at 0.55 V of reverse
+bias less what Magic extracts. The n-wells are counted about twice in
+capacitance, which is pessimistic.
+
 Simulation accuracy
 -------------------
 

@@ -47,9 +47,15 @@ The ideal continuous-time loop (stedra/model.py) steps both integrators, the dir
 
 `make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, five to six hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), `make spectrum-fast` runs the same record with a stand-in for the sequencer's standard cells (diagnostic, several times faster), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
+### OTA core layout
+
+![OTA core layout](doc/ota_layout.png)
+
+The OTA core is drawn: 127.3 um by 111.1 um, 14147 um2 (`signoff run signoff/ota.toml`, drawn layout). `make layout` writes its GDS from the Magic script in layout/, and `make layout-png` makes the picture above from it. The NMOS and PMOS DTMOS pairs are each split into two units a device in A B B A rows with dummies, each device's units in one well. The outer well is INP's in the NMOS pair and INN's in the PMOS pair, so the inputs carry about the same well capacitance (206 and 210 fF extracted). The CMFB row runs along the bottom with the CM integrator's pair in a common-centroid row of its own, and the passives stand east of the pairs. Every port is a met3 pin on the west edge. The OTA configuration signs off with zero DRC errors (KLayout and Magic), an LVS match, the merged-p-well fault caught, and a unity-gain bandwidth of 23.8, 14.9 and 23.2 MHz at tt, ss and ff on the extracted core alone with 2 pF on each output. The extraction is C only, and the well junctions that it leaves out are added by the ota_wells subcircuit beside each OTA.
+
 ## Set-up
 
-The tools are ngspice, Yosys, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+The tools are ngspice, Yosys, Magic, KLayout, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the transistor modulator at tt and print its reading:
 
@@ -65,10 +71,11 @@ Pass the tests:
 
 | Path | Content |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block: ota, cvb_bias, integrator (with the Rd2 and resonator networks), dac, comparator, level_up and the top stedra |
+| circuits/ | one hand-written SPICE subcircuit a block: ota, ota_wells (the drawn core's well junctions), cvb_bias, integrator (with the Rd2 and resonator networks), dac, comparator, level_up and the top stedra |
 | rtl/sequencer.sv | power-up sequencer and DOUT retiming |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice and the crossing runner |
+| layout/ | Magic script of the OTA core: shared drawing procedures, one part a file and the top |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice, the crossing runner and the layout picture |
 | benches/ | ngspice decks and their Python posts |
 | stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum) and the ideal CT loop |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro and the OTA core, the locked limits and the pending list |
 | doc/ | design review table, design failures and the verification runs outside CI |
