@@ -308,11 +308,17 @@ the specification's transistor spectrum.
      - 69.68
      - -75.2
      - -81.8
-   * - Present circuit, stand-in sequencer (``make spectrum-fast``)
+   * - Schematic OTA, stand-in sequencer (``make spectrum-fast``)
      - tt
      - 67.87
      - -76.2
      - -80.0
+   * - Extracted OTA core and whole-OTA bias replica, stand-in sequencer
+       (``make spectrum-fast``, present circuit)
+     - tt
+     - 73.60
+     - -80.4
+     - -85.7
 
 The first two rows used r = 2.0, tau_z = 0.25, the first CMFB and the
 first DAC drivers, whose halves switched with unequal rise-to-fall
@@ -326,7 +332,8 @@ the loop's own shortfall: integrator 1's right-half-plane zero added about
 capture of the slow latch in mid-window and fell to 52.0 dB. Both are in
 the failure notes. Every run is ``make spectrum CLOCKS=1024 BIN=3
 CORNER=tt`` or ``CORNER=ss`` of 25 December 2026 on the circuit of its row,
-except the last, which is ``make spectrum-fast CLOCKS=1024 BIN=3 CORNER=tt``.
+except the last two, which are ``make spectrum-fast CLOCKS=1024 BIN=3
+CORNER=tt``, the last of 26 December 2026 on the drawn core.
 
 The circuit with the lvt latch and C2 = 0.67 pF held no such clock at ss:
 a least-squares fit of x1's change over each clock to the decisions leaves
@@ -358,6 +365,21 @@ make targets. ``make spectrum CLOCKS=4096 BIN=7`` and ``make spectrum-fast
 CLOCKS=4096 BIN=7`` at tt and ss were started on 25 December 2026 and had
 not finished when these notes were written, so the specification's 4096-clock
 figure is still open.
+
+With the drawn core, the transistor spectrum at tt was run again with the
+stand-in sequencer: ``make spectrum-fast CLOCKS=1024 BIN=3 CORNER=tt`` took
+62 minutes on one ngspice thread and gave 73.6 dB (extracted OTA core in
+both integrators, the other blocks as schematics). A 4096-clock record of
+the same bench would take over four hours, so the short record stands in
+for it. It leaves out what the short record always does: with the signal in
+bin 3 only bins 5 to 8 hold noise, so the figure moves by several dB from
+record to record, and the third and higher harmonics fall above the band,
+where the 4096-clock record's signal in bin 7 keeps the third and fourth in
+it. It also leaves out the sequencer's standard cells, which the stand-in
+replaces with ideal sources and one XSPICE flip-flop. The same short record
+on the drawn core with the earlier half-OTA bias replica, written with nf,
+gave 70.85 dB (HD2 -72.5 dBc). A 4096-clock record of that circuit, started
+with it, was stopped unfinished.
 
 Drawn OTA core
 --------------
@@ -398,6 +420,14 @@ tt on the schematic with the same bench (``signoff sim signoff/ota.toml ota
 through the bench's IBIAS mirror, and the well junctions below as
 schematics, which signoff notes as kit devices in no layout. Antenna and
 density rules were not run.
+
+``signoff run signoff/stedra.toml`` simulates this extraction in both
+integrators of every macro bench, with the other blocks as schematics. Each
+bench's cells.spice holds the extracted OTA, but signoff's table reads "met
+on the schematic", because the macro as a whole is not drawn. With the
+extracted core, the wake-up at ss first took 2.33 us because VBN rose late,
+and the CVB bias was changed (design failures). The CI run of 26 December
+2026 then meets every row that the schematic met.
 
 Magic's extraction gives every well a flat area capacitance of 0.12 fF/um2
 to the substrate or the deep n-well, and no junction. The ``ota_wells``

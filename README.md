@@ -16,20 +16,20 @@ STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macr
 
 ## Results
 
-Every figure below is from the schematic (transistor level, kit models, junction areas and estimated wire loads) and comes from the `signoff run signoff/stedra.toml` that CI made on 25 December 2026 for the present circuit, which ends SIGNOFF OPEN. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
+Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on 26 December 2026 for the present circuit, which ends SIGNOFF OPEN. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every row below comes from the extracted core. signoff's table calls these rows met on the schematic, because the macro as a whole is not drawn. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4945 | ff | modulator |
-| Active power | at most 120 uW | 59.6 | tt | modulator |
-| OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 15.4 | ss | ota |
-| OTA DC gain | at least 34 dB | 35.1 | ff | ota |
+| Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4928 | ff | modulator |
+| Active power | at most 120 uW | 67.2 | tt | modulator |
+| OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 14.9 | ss | ota |
+| OTA DC gain | at least 34 dB | 34.97 | ff | ota |
 | DTMOS forward bias | at most 0.45 V | 0.420 | ss | ota |
-| Integrator 1 phase margin, DM / CM | at least 60 deg | 69.2 / 97.1 | tt / ff | stability |
-| Integrator 2 phase margin, DM / CM | at least 60 deg | 81.0 / 75.2 | tt / ff | stability |
+| Integrator 1 phase margin, DM / CM | at least 60 deg | 71.3 / 87.7 | tt / ff | stability |
+| Integrator 2 phase margin, DM / CM | at least 60 deg | 82.9 / 71.5 | tt / ff | stability |
 | Wake-up, CM within 10 mV and READY | at most 2 us | 1.57 | ss | wakeup |
 | Wake-up, input CM at VCM -/+ 25 mV | at most 2 us | 1.57 | ss | wakeup_incm |
-| Wake-up over five mismatch samples | at most 2 us | 1.75 | tt sample 1 | wakeup |
+| Wake-up over five mismatch samples | at most 2 us | 1.90 | tt sample 1 | wakeup |
 | AVDD current in power-down | at most 200 nA | 6.6 | ff | powerdown |
 | DAC edge spread, 1 mV against 100 mV | at most 50 ps | 4.8 | ff | comparator |
 | DAC edge spread over ten mismatch samples | at most 50 ps | 5.4 | tt sample 3 | comparator |
@@ -39,11 +39,11 @@ Every figure below is from the schematic (transistor level, kit models, junction
 | DAC halves' edge asymmetry | at most 0.2 ns | 0.078 | ss | comparator |
 | DAC2 current 60 ns after an edge | at least 99 % | 100 | tt | dac2_settle |
 
-The OTA rows also hold over ten mismatch samples at tt (gain from 37.3 dB, UGBW from 21.0 MHz, forward bias up to 0.355 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback is caught by the CM phase-margin row (-110.6 to -142.2 degrees).
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW from 20.3 MHz, forward bias up to 0.357 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback, drawn into the core and its schematic, is caught by the CM phase-margin row (-116.1 to -142.6 degrees).
 
 ### Ideal loop and transistor spectrum
 
-The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product, the DAC's measured delay, and integrator 2's lag and both integrators' gains in place from the transfer bench (`make transfer`): OTA2's loop crosses unity at only 7 to 11 MHz because the OTA's inputs put about 3.8 pF on its summing node, so integrator 2 lags the ideal one by 14 to 21 ns. `make loop-sqnr` prints the loop's SQNR for a -6 dBFS sine over 65536 clocks. The coefficients are r = 1.7 (Rd2 2.22 MOhm), tau_z = 0.35 (Rz 26.1 kOhm with C2 = 1.34 pF, Cz 0.2 pF) and g = 2.8e-3 (Rg 5.67 MOhm). These model figures have no noise. The lower of two tones gives 72.1, 70.6 and 72.3 dB at tt, ss and ff, and 65.9 and 67.0 dB at the two crossings of passives against transistors (`make loop-sqnr`, model). The 1024-clock transistor spectrum gives 65.0 dB at tt and 69.7 dB at ss (`make spectrum CLOCKS=1024 BIN=3`, schematic), figures that move by several dB from record to record; the 4096-clock records are still running.
+The ideal continuous-time loop (stedra/model.py) steps both integrators, the direct path Rz with Cz and the resonator exactly over each clock, with each case's RC product, the DAC's measured delay, and integrator 2's lag and both integrators' gains in place from the transfer bench (`make transfer`): OTA2's loop crosses unity at only 7 to 11 MHz because the OTA's inputs put about 3.8 pF on its summing node, so integrator 2 lags the ideal one by 14 to 21 ns. `make loop-sqnr` prints the loop's SQNR for a -6 dBFS sine over 65536 clocks. The coefficients are r = 1.7 (Rd2 2.22 MOhm), tau_z = 0.35 (Rz 26.1 kOhm with C2 = 1.34 pF, Cz 0.2 pF) and g = 2.8e-3 (Rg 5.67 MOhm). These model figures have no noise. The lower of two tones gives 72.1, 70.6 and 72.3 dB at tt, ss and ff, and 65.9 and 67.0 dB at the two crossings of passives against transistors (`make loop-sqnr`, model). The 1024-clock transistor spectrum gave 65.0 dB at tt and 69.7 dB at ss on the schematic (`make spectrum CLOCKS=1024 BIN=3`), and the same record with the stand-in sequencer gives 73.6 dB at tt with the extracted OTA core (`make spectrum-fast CLOCKS=1024 BIN=3`), figures that move by several dB from record to record. The 4096-clock records have not finished.
 
 `make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, five to six hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), `make spectrum-fast` runs the same record with a stand-in for the sequencer's standard cells (diagnostic, several times faster), and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings` runs each block's shortest bench at the supply and passive crossings. Their figures are in doc/verification.rst.
 
