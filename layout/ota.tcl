@@ -58,7 +58,8 @@ proc draw_ota {} {
     set xq [expr {$xn + 47.44 + 1.5}]
     set yq [expr {$tn - 15.0}]
     set tp [expr {$yp + 35.93}]                  ;# top of the PMOS pads
-    place ota_cmfb 6.0 0
+    set x_cmfb 6.0
+    place ota_cmfb $x_cmfb 0
     place ota_nmos $xn $yn
     place ota_pmos $xn $yp
     place ota_passives $xq $yq
@@ -124,24 +125,25 @@ proc draw_ota {} {
     }
 
     # BOTTOM CHANNEL
-    # One track a net, from the west edge or the east risers to the CMFB pads.
-    set x_cmfb 6.0
+    # One track a net, from the west edge or the east risers to the CMFB pads (x from the row's origin).
+    set cmfb_pads {vss 10.75 avdd 62.0 cmg 5.0 vbn 8.0 nref 13.3 cm_en_n 16.565 vcm 24.0 vsl 0.8 vbl 91.0 vbz 93.6}
     set y_cmfb [expr {$cmfb_top - 0.6}]
-    foreach {net x_pad} {vss 10.75 avdd 62.0 cmg 5.0 vbn 8.0 nref 13.3 cm_en_n 16.565 vcm 24.0 vsl 0.8 vbl 91.0 vbz 93.6} {
-        riser [expr {$x_cmfb + $x_pad}] $y_cmfb [set y_$net]
+    dict for {net x_pad} $cmfb_pads {
+        set pad($net) [expr {$x_cmfb + $x_pad}]
+        riser $pad($net) $y_cmfb [set y_$net]
     }
     track $y_vss 0.5 [expr {$xq + 69.5}]
-    track $y_avdd 0.5 [expr {$x_cmfb + 62.0}]
-    foreach {net x_pad} {cmg 5.0 vbn 8.0 nref 13.3 cm_en_n 16.565 vcm 24.0} {
-        track [set y_$net] 0.5 [expr {$x_cmfb + $x_pad}]
+    track $y_avdd 0.5 $pad(avdd)
+    foreach net {cmg vbn nref cm_en_n vcm} {
+        track [set y_$net] 0.5 $pad($net)
         west_pin $net [set y_$net]
     }
     west_pin vss $y_vss
     west_pin avdd $y_avdd
-    track $y_vsl [expr {$x_cmfb + 0.8}] [expr {$xn + 46.84}]
+    track $y_vsl $pad(vsl) [expr {$xn + 46.84}]
     riser [expr {$xn + 46.84}] [expr {$yn + 8.33}] $y_vsl
-    track $y_vbl [expr {$x_cmfb + 91.0}] [expr {$xq + 70.8}]
-    track $y_vbz [expr {$x_cmfb + 93.6}] [expr {$xq + 72.1}]
+    track $y_vbl $pad(vbl) [expr {$xq + 70.8}]
+    track $y_vbz $pad(vbz) [expr {$xq + 72.1}]
 
     # INNER NET LABELS
     # Benches reach the local rails and the trim gate by name.
