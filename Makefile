@@ -3,19 +3,24 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending clean
+.PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending flow clean
 
 all: sequencer layout
 
 # SEQUENCER NETLIST
 sequencer: $(SEQ)/sequencer.spice
 
-$(SEQ)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+$(SEQ)/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p $(SEQ)
 	TMPDIR=/tmp yosys -q -l $(SEQ)/yosys.log -c scripts/synth_sequencer.tcl
 
-$(SEQ)/sequencer.spice: $(SEQ)/sequencer.v scripts/netlist_spice.py
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $@
+
+# SEQUENCER LAYOUT
+# The stock OpenROAD flow through routing, then timing at each corner on its own.
+flow:
+	sh scripts/flow.sh build/flow
 
 # OTA CORE LAYOUT
 # Magic draws the core from the kit's device generators. The GDS is built, never committed.

@@ -438,6 +438,81 @@ n-well, and for each p-well the ``pw2dn`` capacitance at 0.55 V of reverse
 bias less what Magic extracts. The n-wells are counted about twice in
 capacitance, which is pessimistic.
 
+Sequencer
+---------
+
+The ``sequencer`` bench of signoff/stedra.toml (benches/sequencer_run.py)
+compiles rtl/sequencer.sv in Icarus with two testbenches and prints a count
+from each.
+
+- benches/sequencer_tb.sv releases PD at ten phases of the clock (1 ps and
+  3 ps either side of the rising and of the falling edge, and mid-phase),
+  asserts PD within each step of the power-up and after READY, gives PD
+  pulses shorter than a clock (one across a rising edge), and feeds DEC a
+  seeded xorshift stream that changes 10 to 30 ns after each rising edge. A
+  reference model in the bench holds its own step table (two synchronizer
+  stages, then steps 0, 5, 9 and 13) and predicts every output 1 ns ahead
+  of each clock edge and 10 ps after each PD assertion. Each output that
+  differs at a check counts as one failure. The bench makes 1846 checks.
+- benches/sequencer_reset_tb.sv starts three copies with every flop and PD
+  unknown. In the first the clock runs, PD is asserted after three clocks,
+  held for eight and released through READY and 14 clocks beyond, and the
+  outputs are checked 1 ns ahead of every edge. In the other two the clock
+  is held low or high and the outputs are checked 1 ns, 10 ns, 100 ns and
+  1 us after PD rises. Each unknown output at a check counts once.
+
+``signoff sim signoff/stedra.toml sequencer`` of 26 December 2026 printed
+``failures = 0`` and ``unknown_outputs = 0``. The planted fault
+``sequencer_early_release`` (the CM and RUN step counts swapped, so INT_RUN
+rises before CM_EN) gave 720 failures in ``signoff run signoff/stedra.toml
+--only faults``, and tests/test_sequencer_bench.py shows the reset test
+counting 9 unknown outputs when the DOUT flop loses its asynchronous clear.
+The benches are zero-delay RTL simulations, so the first synchronizer
+stage never goes metastable and a release 1 ps ahead of an edge counts as
+ahead of it. The gate-level netlist is not simulated in Icarus; the macro
+benches run it as kit cells in ngspice.
+
+The macro benches run the sequencer as kit cells: scripts/netlist_spice.py
+writes Yosys's JSON netlist as a SPICE subcircuit, taking each cell's port
+order from the kit's cell SPICE. It replaced a writer that read Yosys's
+Verilog. For the present RTL both give the same 35 cells and connections
+under other names, and ``signoff sim signoff/stedra.toml modulator --corner
+tt`` read 0.49621 FS at 67.152 uW and 0.75 ones with either netlist (26
+December 2026, extracted OTA core).
+
+``make flow`` (and the ``flow`` bench) runs scripts/flow.sh, which takes
+rtl/sequencer.sv through the kit's stock OpenROAD flow on sky130hd with the
+settings in flow/sequencer, up to the routed and finished block, and then
+times the final database with the flow's SPEF, one corner loaded at a time
+(ss_100C_1v60 and ff_n40C_1v95). The flow's own ``make lvs`` is not run. The
+SDC sets a 100 ns clock and a 5 % derate, early and late, on cells and nets.
+DEC arrives 10 to 45 ns after the rising edge and is taken on the falling
+edge, the outputs have 25 ns budgets, and PD is bounded to one period with
+no hold check, because its release reaches the counter only through the
+synchronizer. The budgets count from the mean clock arrival, so the SDC is
+read again once the tree is built and timing is repaired there in place of
+the stock step.
+
+``make flow`` of 26 December 2026 took 57 to 62 s on two threads, and gave
+these figures on the routed layout with the flow's SPEF (a 60 um by 60 um
+die, 712 um2 of cells at 30 % utilization):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 3.972
+     - 4.699
+   * - Worst hold slack (ns)
+     - 0.650
+     - 0.196
+
+The detailed router left no DRC violations. The worst setup path is DEC to
+the DOUT flop, whose 45 ns budget leaves 5 ns to the falling edge.
+
 Simulation accuracy
 -------------------
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import sys
@@ -11,204 +12,53 @@ POWER_PINS = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"
 # spare output of a flop). Any other missing pin is an error.
 FLOATING_OUTPUTS = {"HI", "LO", "Q_N"}
 
-DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1"}
-
-TOKEN = re.compile(
-    r"""
-    (?P<space>[ \t\r\f\v]+)
-  | (?P<newline>\n)
-  | (?P<comment>//[^\n]*|/\*.*?\*/|\(\*.*?\*\))
-  | (?P<escaped>\\\S+)
-  | (?P<number>\d+'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<symbol>[()\[\];,.=:{}])
-    """,
-    re.VERBOSE | re.DOTALL,
-)
-
 
 class NetlistError(Exception):
     pass
 
 
-# VERILOG READER
+# YOSYS JSON
 
-class Token:
-    def __init__(self, kind, text, line):
-        self.kind = kind
-        self.text = text
-        self.line = line
-
-    def __repr__(self):
-        return f"{self.text!r} (line {self.line})"
-
-
-def tokenize(text, source):
-    tokens = []
-    line = 1
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            bad_line = text.splitlines()[line - 1] if text.splitlines() else ""
-            raise NetlistError(f"{source}:{line}: cannot parse: {bad_line.strip()!r}")
-        kind = match.lastgroup
-        chunk = match.group()
-        if kind == "escaped":
-            tokens.append(Token("name", chunk[1:], line))
-        elif kind in ("number", "name", "symbol"):
-            tokens.append(Token(kind, chunk, line))
-        line += chunk.count("\n")
-        position = match.end()
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens, source):
-        self.tokens = tokens
-        self.index = 0
-        self.source = source
-
-    def peek(self):
-        if self.index >= len(self.tokens):
-            line = self.tokens[-1].line if self.tokens else 1
-            return Token("end", "end of file", line)
-        return self.tokens[self.index]
-
-    def next(self):
-        token = self.peek()
-        if token.kind == "end":
-            raise NetlistError(f"{self.source}: unexpected end of file")
-        self.index += 1
-        return token
-
-    def fail(self, token, what):
-        raise NetlistError(f"{self.source}:{token.line}: expected {what}, found {token.text!r}")
-
-    def expect(self, text):
-        token = self.next()
-        if token.text != text:
-            self.fail(token, repr(text))
-        return token
-
-    def name(self):
-        token = self.next()
-        if token.kind != "name":
-            self.fail(token, "a name")
-        return token.text
-
-    def number(self):
-        token = self.next()
-        if token.kind != "number" or not token.text.isdigit():
-            self.fail(token, "a bit index")
-        return int(token.text)
-
-    def net(self):
-        # A scalar net or one bit of a bus. Constants and concatenations are refused
-        # because the tie cells must already carry every constant.
-        if self.peek().kind != "name":
-            self.fail(self.peek(), "a net name or bit select")
-        base = self.name()
-        if self.peek().text == "[":
-            self.next()
-            bit = self.number()
-            self.expect("]")
-            return f"{base}[{bit}]"
-        return base
-
-    def separator(self):
-        # True after a comma, False after the closing parenthesis of a list
-        token = self.next()
-        if token.text == ",":
-            return True
-        if token.text == ")":
-            return False
-        self.fail(token, "',' or ')'")
-
-    def modules(self):
-        found = {}
-        while self.peek().kind != "end":
-            token = self.next()
-            if token.text != "module":
-                self.fail(token, "'module'")
-            module = self.module()
-            found[module["name"]] = module
-        return found
-
-    def module(self):
-        module = {"name": self.name(), "ports": [], "buses": {}, "instances": [], "aliases": []}
-        if self.peek().text == "(":
-            self.next()
-            module["ports"].append(self.name())
-            while self.separator():
-                module["ports"].append(self.name())
-        self.expect(";")
-
-        while True:
-            token = self.next()
-            if token.text == "endmodule":
-                return module
-            if token.text in DECLARATIONS:
-                self.declaration(module)
-            elif token.text == "assign":
-                left = self.net()
-                self.expect("=")
-                right = self.net()
-                self.expect(";")
-                module["aliases"].append((left, right, token.line))
-            elif token.kind == "name":
-                self.instance(module, token)
-            else:
-                self.fail(token, "a declaration, assign or cell instance")
-
-    def declaration(self, module):
-        width = None
-        if self.peek().text == "[":
-            self.next()
-            high = self.number()
-            self.expect(":")
-            low = self.number()
-            self.expect("]")
-            width = (high, low)
-        while True:
-            name = self.name()
-            if width is not None:
-                module["buses"][name] = width
-            token = self.next()
-            if token.text == ";":
-                return
-            if token.text != ",":
-                self.fail(token, "',' or ';'")
-
-    def instance(self, module, cell_token):
-        name = self.name()
-        self.expect("(")
-        pins = {}
-        while True:
-            self.expect(".")
-            pin = self.name()
-            self.expect("(")
-            if self.peek().text == ")":
-                net = None
-            else:
-                net = self.net()
-            self.expect(")")
-            if pin in pins:
-                raise NetlistError(f"{self.source}:{cell_token.line}: pin {pin} of {name} connected twice")
-            pins[pin] = net
-            if not self.separator():
-                break
-        self.expect(";")
-        module["instances"].append(
-            {"cell": cell_token.text, "name": name, "pins": pins, "line": cell_token.line}
-        )
-
-
-def read_verilog(path):
+def read_json(path):
     if not path.is_file():
         raise NetlistError(f"netlist not found: {path}")
-    tokens = tokenize(path.read_text(), str(path))
-    return Parser(tokens, str(path)).modules()
+    try:
+        design = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: not a JSON netlist: {error}") from None
+    if not isinstance(design, dict) or not isinstance(design.get("modules"), dict):
+        raise NetlistError(f"{path}: no 'modules' object, not a Yosys JSON netlist")
+    return design["modules"]
+
+
+def flag(attributes, name):
+    # Yosys writes integer attributes as binary strings
+    value = attributes.get(name, 0)
+    if isinstance(value, str):
+        return "1" in value
+    return bool(value)
+
+
+def choose_module(modules, top, source):
+    if top:
+        if top not in modules:
+            raise NetlistError(f"module {top} not found in {source}")
+        return top, modules[top]
+    designs = {name: module for name, module in modules.items()
+               if not flag(module.get("attributes", {}), "blackbox")}
+    marked = [name for name, module in designs.items() if flag(module.get("attributes", {}), "top")]
+    if len(marked) == 1:
+        return marked[0], designs[marked[0]]
+    if len(designs) == 1:
+        return next(iter(designs.items()))
+    raise NetlistError(f"{len(designs)} modules in {source} and none marked top, choose one with --top")
+
+
+def field(record, key, kind, where):
+    value = record.get(key)
+    if not isinstance(value, kind):
+        raise NetlistError(f"{where}: '{key}' missing or malformed")
+    return value
 
 
 # CELL LIBRARY
@@ -233,31 +83,17 @@ def read_cell_ports(path):
 
 # NET NAMES
 
-class Nets:
-    """Resolves assign aliases and turns Verilog names into unique SPICE node names."""
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
-    def __init__(self, reserved):
-        self.parent = {}
-        self.spice = {}
-        self.used = set(reserved)
 
-    def find(self, net):
-        while self.parent.get(net, net) != net:
-            net = self.parent[net]
-        return net
+class Names:
+    """Hands out SPICE names that differ in more than case."""
 
-    def join(self, keep, other):
-        keep, other = self.find(keep), self.find(other)
-        if keep != other:
-            self.parent[other] = keep
+    def __init__(self, reserved=()):
+        self.used = {name.lower() for name in reserved}
 
-    def node(self, net):
-        root = self.find(net)
-        if root not in self.spice:
-            self.spice[root] = self.unique(re.sub(r"[^A-Za-z0-9_]", "_", root))
-        return self.spice[root]
-
-    def unique(self, base):
+    def take(self, base):
         candidate = base
         suffix = 1
         while candidate.lower() in self.used:
@@ -266,65 +102,87 @@ class Nets:
         self.used.add(candidate.lower())
         return candidate
 
-    def fix(self, net, node):
-        self.spice[self.find(net)] = node
-        self.used.add(node.lower())
+
+def net_names(name, module, power, ground):
+    """Maps each Yosys bit number to a node: the port's name, else a named wire, else net<bit>."""
+    where = f"module {name}"
+    ports = field(module, "ports", dict, where)
+    names = Names([power, ground])
+    nodes = {}
+
+    for port, record in ports.items():
+        bits = field(record, "bits", list, f"{where}: port {port}")
+        if len(bits) != 1:
+            raise NetlistError(f"port {port} is a bus, only scalar ports can be mapped")
+        bit = bits[0]
+        if not isinstance(bit, int):
+            raise NetlistError(f"port {port} is tied to the constant {bit!r}, insert a tie cell")
+        if bit in nodes:
+            raise NetlistError(f"ports {nodes[bit]} and {port} are shorted, insert a buffer")
+        if port.lower() in names.used:
+            raise NetlistError(f"port {port} clashes with another port or a supply in SPICE, which ignores case")
+        names.used.add(port.lower())
+        nodes[bit] = port
+
+    wires = field(module, "netnames", dict, where)
+    for wire, record in sorted(wires.items(), key=lambda item: (bool(item[1].get("hide_name")), item[0])):
+        if record.get("hide_name"):
+            continue
+        bits = field(record, "bits", list, f"{where}: net {wire}")
+        for index, bit in enumerate(bits):
+            if isinstance(bit, int) and bit not in nodes:
+                base = wire if len(bits) == 1 else f"{wire}[{index}]"
+                nodes[bit] = names.take(spice_name(base))
+    return nodes, names
 
 
 # CONVERSION
 
-def convert(module, cell_ports, power, ground, source):
-    for port in module["ports"]:
-        if port in module["buses"]:
-            raise NetlistError(f"port {port} is a bus, only scalar ports can be mapped")
-    if len(set(p.lower() for p in module["ports"])) != len(module["ports"]):
-        raise NetlistError("port names differ only in case, which SPICE cannot tell apart")
+def convert(name, module, cell_ports, power, ground, source):
+    nodes, names = net_names(name, module, power, ground)
 
-    # Ports keep their own names. Aliases are resolved so that a port never becomes an
-    # internal name, and two ports joined by an assign are refused.
-    nets = Nets([power, ground])
-    ports = set(module["ports"])
-    for left, right, line in module["aliases"]:
-        left_root, right_root = nets.find(left), nets.find(right)
-        if left_root in ports and right_root in ports and left_root != right_root:
-            raise NetlistError(f"line {line}: ports {left} and {right} are shorted, insert a buffer")
-        if right_root in ports:
-            nets.join(right, left)
-        else:
-            nets.join(left, right)
-    for port in module["ports"]:
-        nets.fix(port, port)
+    def node(bit, where):
+        if not isinstance(bit, int):
+            raise NetlistError(f"{where}: constant {bit!r}, the tie cells must carry every constant")
+        if bit not in nodes:
+            nodes[bit] = names.take(f"net{bit}")
+        return nodes[bit]
 
     lines = [
         f"* Generated by scripts/netlist_spice.py from {source}, do not edit",
-        " ".join([".subckt", module["name"]] + module["ports"] + [power, ground]),
+        " ".join([".subckt", name] + list(module["ports"]) + [power, ground]),
     ]
-    instance_names = Nets([])
-    for instance in module["instances"]:
-        cell = instance["cell"]
-        where = f"line {instance['line']}: {instance['name']} ({cell})"
+    labels = Names()
+    cells = field(module, "cells", dict, f"module {name}")
+    for number, (instance, record) in enumerate(cells.items()):
+        cell = record.get("type")
+        where = f"{instance} ({cell})"
         if cell not in cell_ports:
             raise NetlistError(f"{where}: cell not found in the cell library")
+        pins = field(record, "connections", dict, where)
         order = cell_ports[cell]
-        unknown = sorted(set(instance["pins"]) - set(order))
+        unknown = sorted(set(pins) - set(order))
         if unknown:
             raise NetlistError(f"{where}: pin {', '.join(unknown)} is not a port of the cell")
 
-        nodes = []
+        terminals = []
         for pin in order:
             if pin in POWER_PINS:
-                if pin in instance["pins"]:
+                if pin in pins:
                     raise NetlistError(f"{where}: power pin {pin} is wired in the netlist")
-                nodes.append(power if POWER_PINS[pin] == "power" else ground)
-            elif instance["pins"].get(pin) is not None:
-                nodes.append(nets.node(instance["pins"][pin]))
+                terminals.append(power if POWER_PINS[pin] == "power" else ground)
+            elif pin in pins:
+                bits = pins[pin]
+                if not isinstance(bits, list) or len(bits) != 1:
+                    raise NetlistError(f"{where}: pin {pin} must be one bit, found {bits!r}")
+                terminals.append(node(bits[0], f"{where}: pin {pin}"))
             elif pin in FLOATING_OUTPUTS:
-                nodes.append(nets.unique(f"nc_{instance['name']}_{pin}"))
+                terminals.append(names.take(f"nc_{number}_{pin}"))
             else:
                 raise NetlistError(f"{where}: cannot map cell port {pin}")
 
-        label = instance_names.unique("X" + re.sub(r"[^A-Za-z0-9_]", "_", instance["name"]))
-        lines.append(" ".join([label] + nodes + [cell]))
+        label = f"X{number}" if record.get("hide_name") else "X" + spice_name(instance)
+        lines.append(" ".join([labels.take(label)] + terminals + [cell]))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -338,11 +196,11 @@ def default_cells():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Write a gate-level Verilog netlist as a SPICE subcircuit of kit cells."
+        description="Write a Yosys JSON netlist of kit cells as a SPICE subcircuit."
     )
-    parser.add_argument("netlist", type=Path, help="gate-level Verilog from Yosys")
+    parser.add_argument("netlist", type=Path, help="JSON netlist from Yosys write_json")
     parser.add_argument("output", type=Path, help="SPICE file to write")
-    parser.add_argument("--top", help="module to convert (default: the only module)")
+    parser.add_argument("--top", help="module to convert (default: the one marked top)")
     parser.add_argument("--cells", type=Path, default=default_cells(),
                         help="cell SPICE library (default: sky130_fd_sc_hd under $PDK_ROOT)")
     parser.add_argument("--power", default="dvdd", help="node for VPWR and VPB")
@@ -352,16 +210,9 @@ def main(argv=None):
     try:
         if arguments.cells is None:
             raise NetlistError("PDK_ROOT is not set and --cells is not given")
-        modules = read_verilog(arguments.netlist)
-        if arguments.top:
-            if arguments.top not in modules:
-                raise NetlistError(f"module {arguments.top} not found in {arguments.netlist}")
-            module = modules[arguments.top]
-        elif len(modules) == 1:
-            module = next(iter(modules.values()))
-        else:
-            raise NetlistError(f"{len(modules)} modules in {arguments.netlist}, choose one with --top")
-        text = convert(module, read_cell_ports(arguments.cells), arguments.power,
+        modules = read_json(arguments.netlist)
+        name, module = choose_module(modules, arguments.top, arguments.netlist)
+        text = convert(name, module, read_cell_ports(arguments.cells), arguments.power,
                        arguments.ground, arguments.netlist)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)

@@ -33,4 +33,4 @@ yosys opt_clean -purge
 # CHECK AND WRITE
 yosys check -assert
 yosys stat -liberty $liberty
-yosys write_verilog -noattr build/sequencer/sequencer.v
+yosys write_json build/sequencer/sequencer.json

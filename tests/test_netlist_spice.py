@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -7,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "netlist_spice.py"
-SMALL = ROOT / "tests" / "cases" / "netlist_small.v"
+SMALL = ROOT / "tests" / "cases" / "netlist_small.json"
 
 # Port lines as in sky130_fd_sc_hd, one of them split the way the kit splits long ones
 CELLS = """\
@@ -27,8 +28,9 @@ EXPECTED = [
     ".subckt small clk rst_n a y q dvdd vss",
     "Xinv0 a vss vss dvdd dvdd stage_0_ sky130_fd_sc_hd__inv_1",
     "Xflop_q clk stage_0_ rst_n vss vss dvdd dvdd q sky130_fd_sc_hd__dfrtp_1",
-    "Xtie vss vss dvdd dvdd tie_hi nc_tie_LO sky130_fd_sc_hd__conb_1",
+    "Xtie vss vss dvdd dvdd tie_hi nc_2_LO sky130_fd_sc_hd__conb_1",
     "Xnand0 q tie_hi vss vss dvdd dvdd y sky130_fd_sc_hd__nand2_1",
+    "X4 q vss vss dvdd dvdd net10 sky130_fd_sc_hd__inv_1",
     ".ends",
 ]
 
@@ -49,6 +51,14 @@ def run(netlist, output, cells):
     )
 
 
+def edited(tmp_path, change):
+    design = json.loads(SMALL.read_text())
+    change(design["modules"]["small"])
+    path = tmp_path / "edited.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
 @pytest.fixture
 def cells(tmp_path):
     path = tmp_path / "cells.spice"
@@ -60,8 +70,7 @@ def cells(tmp_path):
 def test_known_answer(tmp_path, cells, library):
     if library == "kit":
         cells = kit_cells()
-        if cells is None:
-            pytest.skip("PDK_ROOT does not hold sky130_fd_sc_hd")
+        assert cells is not None, "PDK_ROOT does not hold sky130_fd_sc_hd"
     output = tmp_path / "small.spice"
     result = run(SMALL, output, cells)
     assert result.returncode == 0, result.stderr
@@ -71,43 +80,72 @@ def test_known_answer(tmp_path, cells, library):
     assert lines[1:] == EXPECTED
 
 
-def test_missing_cell(tmp_path, cells):
-    netlist = tmp_path / "missing_cell.v"
-    netlist.write_text(SMALL.read_text().replace("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand2_7"))
+def test_cell_missing_from_library(tmp_path, cells):
+    def change(module):
+        module["cells"]["nand0"]["type"] = "sky130_fd_sc_hd__nand2_7"
     output = tmp_path / "out.spice"
-    result = run(netlist, output, cells)
+    result = run(edited(tmp_path, change), output, cells)
     assert result.returncode != 0
     assert "sky130_fd_sc_hd__nand2_7" in result.stderr and "not found" in result.stderr
     assert not output.exists()
 
 
 def test_unmapped_port(tmp_path, cells):
-    netlist = tmp_path / "unmapped.v"
-    netlist.write_text(SMALL.read_text().replace(".Y(stage[0])", ".Z(stage[0])"))
+    def change(module):
+        connections = module["cells"]["inv0"]["connections"]
+        connections["Z"] = connections.pop("Y")
+    result = run(edited(tmp_path, change), tmp_path / "out.spice", cells)
+    assert result.returncode != 0
+    assert "pin Z" in result.stderr
+
+
+def test_constant_on_a_pin(tmp_path, cells):
+    def change(module):
+        module["cells"]["nand0"]["connections"]["B"] = ["1"]
+    result = run(edited(tmp_path, change), tmp_path / "out.spice", cells)
+    assert result.returncode != 0
+    assert "constant" in result.stderr
+
+
+def test_shorted_ports(tmp_path, cells):
+    def change(module):
+        module["ports"]["y"]["bits"] = [6]
+    result = run(edited(tmp_path, change), tmp_path / "out.spice", cells)
+    assert result.returncode != 0
+    assert "shorted" in result.stderr
+
+
+def test_garbled_json(tmp_path, cells):
+    netlist = tmp_path / "garbled.json"
+    netlist.write_text(SMALL.read_text()[:-200])
+    output = tmp_path / "out.spice"
+    result = run(netlist, output, cells)
+    assert result.returncode != 0
+    assert "not a JSON netlist" in result.stderr
+    assert not output.exists()
+
+
+def test_json_without_modules(tmp_path, cells):
+    netlist = tmp_path / "empty.json"
+    netlist.write_text('{"creator": "nothing"}')
     result = run(netlist, tmp_path / "out.spice", cells)
     assert result.returncode != 0
-    assert "Z" in result.stderr
+    assert "modules" in result.stderr
 
 
-def test_garbled_line(tmp_path, cells):
-    text = SMALL.read_text().splitlines()
-    text.insert(12, "  sky130_fd_sc_hd__inv_1 inv1 (.A(a) .Y(y));")
-    netlist = tmp_path / "garbled.v"
-    netlist.write_text("\n".join(text) + "\n")
+def test_no_top_module(tmp_path, cells):
+    def change(module):
+        module["attributes"] = {}
+    design = json.loads(edited(tmp_path, change).read_text())
+    design["modules"]["other"] = design["modules"]["small"]
+    netlist = tmp_path / "two.json"
+    netlist.write_text(json.dumps(design))
     result = run(netlist, tmp_path / "out.spice", cells)
     assert result.returncode != 0
-    assert ":13:" in result.stderr
-
-
-def test_unknown_character(tmp_path, cells):
-    netlist = tmp_path / "garbled.v"
-    netlist.write_text(SMALL.read_text().replace("assign q = held;", "assign q = held @ 2;"))
-    result = run(netlist, tmp_path / "out.spice", cells)
-    assert result.returncode != 0
-    assert "cannot parse" in result.stderr
+    assert "--top" in result.stderr
 
 
 def test_missing_file(tmp_path, cells):
-    result = run(tmp_path / "absent.v", tmp_path / "out.spice", cells)
+    result = run(tmp_path / "absent.json", tmp_path / "out.spice", cells)
     assert result.returncode != 0
-    assert "absent.v" in result.stderr
+    assert "absent.json" in result.stderr

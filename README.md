@@ -16,7 +16,7 @@ STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macr
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on 26 December 2026 for the present circuit, which ends SIGNOFF OPEN. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every row below comes from the extracted core. signoff's table calls these rows met on the schematic, because the macro as a whole is not drawn. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
+Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on 26 December 2026 for the present circuit, which ends SIGNOFF OPEN. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every analog row below comes from the extracted core. signoff's table calls the analog rows met on the schematic, because the macro as a whole is not drawn. The logic rows come from the sequencer's RTL in Icarus and from the sequencer routed by the kit's stock OpenROAD flow, timed with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -31,6 +31,11 @@ Every figure below comes from the `signoff run signoff/stedra.toml` that CI made
 | Wake-up, input CM at VCM -/+ 25 mV | at most 2 us | 1.57 | ss | wakeup_incm |
 | Wake-up over five mismatch samples | at most 2 us | 1.90 | tt sample 1 | wakeup |
 | AVDD current in power-down | at most 200 nA | 6.6 | ff | powerdown |
+| Sequencer bench, outputs that differ from the reference model | none | 0 | RTL | sequencer |
+| Reset test, unknown outputs | none | 0 | RTL | sequencer |
+| Routed sequencer, DRC violations | none | 0 | routed layout | flow |
+| Sequencer setup slack, 5 % derate | at least 0 ns | 3.972 / 4.699 | slow / fast | flow |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.650 / 0.196 | slow / fast | flow |
 | DAC edge spread, 1 mV against 100 mV | at most 50 ps | 4.8 | ff | comparator |
 | DAC edge spread over ten mismatch samples | at most 50 ps | 5.4 | tt sample 3 | comparator |
 | Strobe after the slowest 1 mV decision | at least 2 ns | 3.2 | ff | comparator |
@@ -39,7 +44,7 @@ Every figure below comes from the `signoff run signoff/stedra.toml` that CI made
 | DAC halves' edge asymmetry | at most 0.2 ns | 0.078 | ss | comparator |
 | DAC2 current 60 ns after an edge | at least 99 % | 100 | tt | dac2_settle |
 
-The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW from 20.3 MHz, forward bias up to 0.357 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback, drawn into the core and its schematic, is caught by the CM phase-margin row (-116.1 to -142.6 degrees).
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW from 20.3 MHz, forward bias up to 0.357 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback, drawn into the core and its schematic, is caught by the CM phase-margin row (-116.1 to -142.6 degrees). The planted fault of a sequencer that raises INT_RUN before CM_EN is caught by the sequencer bench (720 failures).
 
 ### Ideal loop and transistor spectrum
 
@@ -55,7 +60,7 @@ The OTA core is drawn: 127.3 um by 111.1 um, 14147 um2 (`signoff run signoff/ota
 
 ## Set-up
 
-The tools are ngspice, Yosys, Magic, KLayout, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+The tools are ngspice, Yosys, Magic, KLayout, Icarus Verilog, OpenROAD with its stock flow in $FLOW_HOME, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the transistor modulator at tt and print its reading:
 
@@ -65,6 +70,10 @@ Pass the tests:
 
     make test
 
+Route the sequencer with the stock OpenROAD flow and print its DRC violations and slacks (about a minute, in build/flow):
+
+    make flow
+
 `.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in signoff/ and prints the pending list.
 
 ## Layout of the repository
@@ -73,9 +82,10 @@ Pass the tests:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: ota, ota_wells (the drawn core's well junctions), cvb_bias, integrator (with the Rd2 and resonator networks), dac, comparator, level_up and the top stedra |
 | rtl/sequencer.sv | power-up sequencer and DOUT retiming |
+| flow/ | the sequencer's settings and SDC for the stock OpenROAD flow |
 | layout/ | Magic script of the OTA core: shared drawing procedures, one part a file and the top |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice, the crossing runner and the layout picture |
-| benches/ | ngspice decks and their Python posts |
-| stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum) and the ideal CT loop |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice, the flow script and its timing script, the crossing runner and the layout picture |
+| benches/ | ngspice decks and their Python posts, and the sequencer's Icarus testbenches and their runner |
+| stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum, the flow's report reader) and the ideal CT loop |
 | signoff/ | the sign-off configurations of the macro and the OTA core, the locked limits and the pending list |
 | doc/ | design review table, design failures and the verification runs outside CI |
