@@ -493,7 +493,9 @@ synchronizer. The budgets count from the mean clock arrival, so the SDC is
 read again once the tree is built and timing is repaired there in place of
 the stock step.
 
-``make flow`` of 26 December 2026 took 57 to 62 s on two threads, and gave
+``make flow`` of 26 December 2026 took 57 to 62 s on two threads, and the
+``flow`` bench took 60 s in the CI run on a clean clone that day (804 s for
+the whole of .ci/run, beside the other benches). Both gave
 these figures on the routed layout with the flow's SPEF (a 60 um by 60 um
 die, 712 um2 of cells at 30 % utilization):
 
