@@ -120,6 +120,12 @@ module sequencer_tb;
     repeat (clocks) @(posedge clk);
   endtask
 
+  task automatic short_pulse(real offset, real width);
+    repeat (FULL_CLOCKS) @(posedge clk);
+    #(offset) pd = 1'b1;
+    #(width) pd = 1'b0;
+  endtask
+
   initial begin
     #1 pd = 1'b1;
     started = 1'b1;
@@ -148,19 +154,12 @@ module sequencer_tb;
     end
 
     // SHORT PD PULSES
+    // The third one spans a rising edge.
     release_at(25.0);
-    repeat (FULL_CLOCKS) @(posedge clk);
-    #10 pd = 1'b1;
-    #30 pd = 1'b0;
-    repeat (FULL_CLOCKS) @(posedge clk);
-    #60 pd = 1'b1;
-    #2 pd = 1'b0;
-    repeat (FULL_CLOCKS) @(posedge clk);
-    #80 pd = 1'b1;
-    #40 pd = 1'b0;
-    repeat (FULL_CLOCKS) @(posedge clk);
-    #30 pd = 1'b1;
-    #40 pd = 1'b0;
+    short_pulse(10, 30);
+    short_pulse(60, 2);
+    short_pulse(80, 40);
+    short_pulse(30, 40);
 
     // LONG RECORD
     repeat (LAST_CLOCKS) @(posedge clk);
