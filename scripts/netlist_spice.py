@@ -125,7 +125,7 @@ def net_names(name, module, power, ground):
         nodes[bit] = port
 
     wires = field(module, "netnames", dict, where)
-    for wire, record in sorted(wires.items(), key=lambda item: (bool(item[1].get("hide_name")), item[0])):
+    for wire, record in sorted(wires.items()):
         if record.get("hide_name"):
             continue
         bits = field(record, "bits", list, f"{where}: net {wire}")
