@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
-.PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast spectrum-accuracy crossings signoff pending flow clean
+.PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast \
+	spectrum-accuracy spectrum-crossings standin-check crossings model-record model-crossings signoff pending flow clean
 
 all: sequencer layout
 
@@ -69,6 +70,23 @@ spectrum-fast:
 		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
 		--out build/spectrum-fast/$(CORNER)-$(CLOCKS)$(SUFFIX)
 
+# The stand-in record at the two RC-against-transistor crossings, from the ss and ff records.
+spectrum-crossings:
+	@status=0; for case in ss_low_rc ff_high_rc; do \
+		$(PYTHON) scripts/crossing.py spectrum_fast $$case --at clocks=$(CLOCKS) --at bin=$(BIN) \
+			--at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) || status=1; \
+	done; exit $$status
+
+# A short record with the sequencer's cells and one with the stand-in at tt, compared.
+STANDIN_AT := --at clocks=300 --at bin=1 --at settle=20 --at rtol=1e-5 --at tmax=0.5n --at detail=1
+
+standin-check: sequencer
+	$(SIGNOFF) sim signoff/stedra.toml record_cells --corner tt --samples 0 $(STANDIN_AT) \
+		--out build/standin-check/record_cells & \
+	$(SIGNOFF) sim signoff/stedra.toml record_standin --corner tt --samples 0 $(STANDIN_AT) \
+		--out build/standin-check/record_standin; wait
+	$(PYTHON) scripts/standin_check.py build/standin-check/record_cells build/standin-check/record_standin
+
 # The short record at the bench's tolerances and at tighter ones, which must agree within 1 dB.
 spectrum-accuracy: sequencer
 	$(MAKE) spectrum CLOCKS=1024 BIN=3
@@ -86,6 +104,23 @@ crossings: sequencer
 		for case in ss_low_rc ff_high_rc; do \
 			$(PYTHON) scripts/crossing.py $$bench $$case || status=1; \
 		done; \
+	done; exit $$status
+
+# LOOP MODEL ON THE TRANSISTOR SPECTRUM'S RECORD
+# The model without noise over the record that make spectrum takes at CORNER, for the comparison.
+model-record:
+	$(SIGNOFF) sim signoff/stedra.toml model --corner $(CORNER) --samples 0 \
+		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --out build/model-record/$(CORNER)-$(CLOCKS)
+
+# LOOP MODEL AT THE CROSSINGS
+# The model bench with noise at ff with the supply at its low end, and with the passives against
+# the transistors. Outside CI.
+model-crossings:
+	@status=0; \
+	$(SIGNOFF) sim signoff/stedra.toml model --corner ff --samples 0 --at vdd=1.045 \
+		--out build/model-crossing/model-ff_low_supply || status=1; \
+	for case in ss_low_rc ff_high_rc; do \
+		$(PYTHON) scripts/crossing.py model $$case --out build/model-crossing || status=1; \
 	done; exit $$status
 
 # INTEGRATOR TRANSFERS

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stedra.measure import average, bits_after, first_crossing, peak_deviation, sinc2_estimate  # noqa: E402
+from stedra.measure import average, bits_after_release, peak_deviation, sinc2_estimate  # noqa: E402
 from stedra.waveform import column, read_table  # noqa: E402
 
 SETTLE = 20
@@ -16,11 +16,8 @@ WINDOW = 180
 def main(folder):
     table = read_table(Path(folder) / "modulator.txt")
     time = column(table, "time")
-    clock = column(table, "v(clk)")
-    threshold = 0.5 * clock.max()
-
-    run = first_crossing(time, column(table, "v(xdut.int_run)"), threshold, "rise")
-    bits, edges = bits_after(time, clock, column(table, "v(dout)"), run, SETTLE + WINDOW, threshold)
+    bits, edges = bits_after_release(time, column(table, "v(clk)"), column(table, "v(xdut.int_run)"),
+                                     column(table, "v(dout)"), SETTLE + WINDOW)
     start, stop = edges[SETTLE], edges[SETTLE + WINDOW]
 
     power = average(time, column(table, "pmacro"), start, stop)

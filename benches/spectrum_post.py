@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stedra.measure import MeasureError, bits_after, first_crossing, peak_deviation  # noqa: E402
+from stedra.measure import MeasureError, bits_after_release, peak_deviation  # noqa: E402
 from stedra.spectrum import analyze  # noqa: E402
 from stedra.waveform import column, read_table  # noqa: E402
 
@@ -30,10 +30,8 @@ def main(folder):
 
     table = read_table(folder / "spectrum.txt")
     time = column(table, "time")
-    clock = column(table, "v(clk)")
-    threshold = 0.5 * clock.max()
-    run = first_crossing(time, column(table, "v(xdut.int_run)"), threshold, "rise")
-    bits, edges = bits_after(time, clock, column(table, "v(dout)"), run, settle + clocks, threshold)
+    bits, edges = bits_after_release(time, column(table, "v(clk)"), column(table, "v(xdut.int_run)"),
+                                     column(table, "v(dout)"), settle + clocks)
     bits = bits[settle:]
     start, stop = edges[settle], edges[settle + clocks]
     result = analyze(2.0 * bits - 1.0, signal_bin)

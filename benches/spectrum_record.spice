@@ -8,6 +8,9 @@
 .csparam settle={settle}
 .csparam rtol={rtol}
 .csparam tmax={tmax}
+* detail=1 also writes the enables and DAC nodes, for the stand-in check
+.param detail=0
+.csparam detail={detail}
 .csparam tstop={2.4u + (settle + clocks + 2) * 100n}
 
 * SUPPLIES AND REFERENCES
@@ -46,11 +49,25 @@ set num_threads=1
 * The DAC edges must be resolved to well under 0.1 ns, or their scatter from clock to clock
 * becomes in-band noise, so the step is capped and reltol is tighter than in the other benches.
 option reltol=$&rtol
-option interp
 option klu
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(xdut.int_run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+if $&detail > 0
+  save v(clk) v(dout) v(xdut.int_run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+  + v(xdut.bias_en) v(xdut.cm_en) v(xdut.cmp_en) v(ready) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
+  + v(xdut.bias_en_n) v(xdut.cm_en_n) v(xdut.int_run_n) v(xdut.cmp_en_n)
+end
+* The detailed record keeps every time point, so that the enables' edges are resolved; the
+* spectrum alone is written on the 1 ns grid.
+if $&detail = 0
+  option interp
+end
 tran 1n $&tstop 0 $&tmax
 wrdata spectrum.txt v(clk) v(dout) v(xdut.int_run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+if $&detail > 0
+  wrdata detail.txt v(clk) v(xdut.bias_en) v(xdut.cm_en) v(xdut.int_run) v(xdut.cmp_en) v(ready)
+  + v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+  + v(xdut.bias_en_n) v(xdut.cm_en_n) v(xdut.int_run_n) v(xdut.cmp_en_n)
+end
 .endc

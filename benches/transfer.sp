@@ -17,21 +17,19 @@ rvcm vcm_src vcm 1k
 von on 0 {dvdd}
 voff off 0 0
 
-* BIAS AND INTEGRATORS, RUNNING, WITH THE VALUES OF THE MACRO
+* BIAS AND LOOP FILTER, RUNNING
 xbias ibias vbp vbn nref vcm on off avdd 0 cvb_bias
-xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn nref vcm off off avdd 0 integrator
-+ rin_l=200.05 rdac_l=200.05 cint_w=56.1 rnull_l=4
-xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn nref vcm off off avdd 0 integrator2
-+ rin_l=300.58 arm_l=149.79 mid_l=22.55 rz_l=25.29 cz_w=9.9 cint_w=25.88
-xres x2p x2n s1p s1n 0 resonator arm_l=61.85 mid_l=106.6
+xloop inp inn x1p x1n x2p x2n d1p d1n d2p d2n vbp vbn nref vcm off off avdd 0 loop_filter
 
 * COMPARATOR AS THE SECOND INTEGRATOR'S LOAD, HELD IN RESET
 xcmp x2p x2n off off d d_n avdd 0 comparator
 
 * INPUT AND DAC NODES AT MID-SCALE, WITH THE AC DRIVES
-* The DAC nodes see the switch resistance of each DAC. Each drive is 1 V differential.
+* The DAC nodes see the switch resistance of each DAC. Each drive is 1 V differential, and vin
+* is the input that the noise analysis refers to.
 vmid mid 0 0.55
-xsrcp inp mid bench_source
+vin inp_drive mid dc 0 ac 0
+xsrcp inp inp_drive bench_source
 xsrcn inn mid bench_source
 vd1p mid d1pa dc 0 ac 0
 vd1n mid d1na dc 0 ac 0 180
@@ -44,11 +42,13 @@ rd2n d2na d2n 1k
 
 * DC PATHS
 * The integrators have no DC feedback of their own; the inductors give them one at DC only, so
-* the operating point is the converting one and the AC transfers are the integrators'.
-ldc1p x1n s1p 1g
-ldc1n x1p s1n 1g
-ldc2p x2n s2p 1g
-ldc2n x2p s2n 1g
+* the operating point is the converting one and the AC transfers are the integrators'. At DC
+* they join each output to its summing node as the reset switches do, so the operating point
+* also shows each OTA's offset as the integrators hold it in reset.
+ldc1p x1n xloop.s1p 1meg
+ldc1n x1p xloop.s1n 1meg
+ldc2p x2n xloop.s2p 1meg
+ldc2n x2p xloop.s2n 1meg
 
 * RC PRODUCT AT THIS CORNER
 * A 200 kohm input resistor and a 6.3 pF integrating capacitor as drawn in integrator 1.
@@ -61,13 +61,37 @@ xct cta 0 sky130_fd_pr__cap_mim_m3_1 w=56.1 l=56.1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 100k 20meg
-wrdata transfer_dac2.txt v(x1p) v(x1n) v(x2p) v(x2n) i(vrt) i(vct)
+
+* OFFSETS IN RESET
+op
+let int1_summing_mv = (v(xloop.s1p) - v(xloop.s1n)) * 1e3
+let int1_output_mv = (v(x1p) - v(x1n)) * 1e3
+let int2_summing_mv = (v(xloop.s2p) - v(xloop.s2n)) * 1e3
+let int2_output_mv = (v(x2p) - v(x2n)) * 1e3
+echo "int1_summing_mv = $&int1_summing_mv"
+echo "int1_output_mv = $&int1_output_mv"
+echo "int2_summing_mv = $&int2_summing_mv"
+echo "int2_output_mv = $&int2_output_mv"
+
+* TRANSFERS
+ac dec 20 10k 20meg
+wrdata transfer_dac2.txt v(x1p) v(x1n) v(x2p) v(x2n) v(xloop.s1p) v(xloop.s1n) v(xloop.s2p) v(xloop.s2n)
++ i(vrt) i(vct)
 alter @vd2p[acmag]=0
 alter @vd2n[acmag]=0
 alter @vd1p[acmag]=0.5
 alter @vd1n[acmag]=0.5
-ac dec 20 100k 20meg
-wrdata transfer_dac1.txt v(x1p) v(x1n) v(x2p) v(x2n)
+ac dec 20 10k 20meg
+wrdata transfer_dac1.txt v(x1p) v(x1n) v(x2p) v(x2n) v(xloop.s1p) v(xloop.s1n) v(xloop.s2p) v(xloop.s2n)
+
+* INPUT-REFERRED NOISE
+* Referred from the comparator's input, so that integrator 2's own noise counts as the loop
+* weighs it. KLU is not used here, since it breaks .noise.
+alter @vd1p[acmag]=0
+alter @vd1n[acmag]=0
+alter @vin[acmag]=1
+noise v(x2p,x2n) vin dec 20 100 100k 1
+setplot previous
+wrdata transfer_noise.txt inoise_spectrum
 .endc
 .end

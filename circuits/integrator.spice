@@ -119,3 +119,29 @@ xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
 xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
 xr8 n7 b vss sky130_fd_pr__res_high_po w=0.35 l={piece_l}
 .ends resonator_arm
+
+.subckt loop_filter inp inn x1p x1n x2p x2n d1p d1n d2p d2n vbp vbn nref vcm cm_en_n int_run_n avdd vss
+* Both integrators and the resonator with the macro's values, which the transfer, noise and
+* model benches instance as they stand.
+
+* INTEGRATORS
+* a1 = T/(R1 C1) = 0.08 with 200 kohm and 6.3 pF
+xint1 inp inn s1p s1n s1p s1n x1p x1n c1s c1s d1p d1n vbp vbn nref vcm cm_en_n int_run_n avdd vss integrator
++ rin_l=200.05 rdac_l=200.05 cint_w=56.1 rnull_l=4
+* a2 = 0.25 with 300 kohm and 1.34 pF, b2 = 0.034 with 2.22 Mohm, r = b2/(a1 a2) = 1.7
+* tau_z = Rz C2 / T = 0.35 with 26.1 kohm, and Cz = 0.2 pF across Rz
+* C2 is twice the 0.67 pF that the swing needs: OTA2's 3.8 pF input hangs on its summing node,
+* and the larger C2 (and smaller Rz) keep its lag near 14 to 21 ns.
+xint2 x1p x1n s2p s2n s2p s2n x2p x2n c2s c2s d2p d2n vbp vbn nref vcm cm_en_n int_run_n avdd vss integrator2
++ rin_l=300.58 arm_l=149.79 mid_l=22.55 rz_l=25.29 cz_w=9.9 cint_w=25.88
+
+* RESONATOR
+* g = T/(Rg C1) = 2.8e-3 with 5.67 Mohm, on integrator 2's halved swing
+xres x2p x2n s1p s1n vss resonator arm_l=61.85 mid_l=106.6
+
+* WIRE ESTIMATES
+cwx1p x1p vss 30f
+cwx1n x1n vss 30f
+cwx2p x2p vss 20f
+cwx2n x2n vss 20f
+.ends loop_filter

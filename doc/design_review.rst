@@ -7,6 +7,8 @@ fault that was shown, how the plan was fixed and which run or test now covers
 it. A second reading of the plan added the retiming case, and the review of
 the first circuit added cases 12 to 24, whose figures come from that review's
 own runs of the first circuit (schematic) and of the ideal loop (model). The
+review of the schematic after the corners were closed added cases 25 and 26,
+and a reading of the work that followed from it added cases 27 to 31. The
 figures in the failing-case column are estimates from that analysis, not
 results of a simulation run; the runs and tests that now cover each case are
 named in the last column.
@@ -27,8 +29,8 @@ named in the last column.
      - serious
      - SNDR budget rebuilt on 69 dB SQNR and 39 uV of thermal noise. The
        72 dB stretch row stays printed as out of this loop's reach.
-     - ``sndr`` row of the loop model at every corner (not built yet, listed
-       in the pending file)
+     - ``sndr`` row at every corner, judged on the loop model with its noise
+       estimate (``model`` bench), and the ``sndr_stretch`` row printed
    * - 2
      - OTA1 drives R2 and must hold the mean of X1 at (R2/Rd2) u. With the
        gain in place near 19 the +0.5 FS reading falls to 0.476 FS, and a
@@ -44,8 +46,8 @@ named in the last column.
      - serious
      - r centred at 1.8 (1.4 to 2.3 over corners), a2 scaled down so X2
        stays small.
-     - ``int1_peak_v`` and ``int2_peak_v`` printed by the modulator bench at
-       every corner, model SNDR at ss and ff (pending)
+     - ``int1_peak_v`` and ``int2_peak_v`` printed by the modulator and
+       model benches at every corner, ``sndr`` row at ss and ff (model)
    * - 4
      - Both DACs had one polarity, but DAC1 reaches the comparator through
        two inversions and DAC2 through one, so one path fed back positively.
@@ -107,9 +109,10 @@ named in the last column.
        time. The model must carry that delay and retune r.
      - ``dac_edge_spread`` (DAC edge at 1 mV against 100 mV, at most 50 ps)
        and ``strobe_margin`` (strobe after the slowest 1 mV decision, at
-       least 2 ns) from the comparator bench at every corner. The model's
-       part, the strobe delay per corner and the retuned r, waits for the
-       loop model and stands in the pending file.
+       least 2 ns) from the comparator bench at every corner. The model
+       bench measures each DAC node's edges after the comparator's clock at
+       its own corner and carries them with integrator 2's lag (``sndr``
+       rows).
    * - 12
      - The strobe delays the DAC edges with no compensation. The ideal loop
        with those delays and each corner's RC product gives 62 to 66 dB
@@ -123,8 +126,8 @@ named in the last column.
      - ``make loop-sqnr`` and ``make loop-sweep`` (ideal loop in
        ``stedra/model.py``), with the known-answer tests in
        ``tests/test_model.py``; ``make transfer`` (transfer bench, tests in
-       ``tests/test_transfer.py``). The model's ``sndr`` rows wait for the
-       loop model (pending).
+       ``tests/test_transfer.py``); the ``sndr`` rows of the model bench,
+       which reads those delays and gains at each corner.
    * - 13
      - The CM loop has about 20 dB of DC gain against replica errors of a
        few percent, so integrator 1's CM ends 30 mV high at ss, 13 mV low at
@@ -141,7 +144,8 @@ named in the last column.
      - serious
      - Rd2 as a T network of 150 kOhm arms, the resonator's arms as chains
        of eight pieces.
-     - ``dac2_next_share`` row (dac2_settle bench), transistor spectrum
+     - ``dac2_next_share`` row (dac2_settle bench), the transistor spectrum
+       at tt, ss and ff (``make spectrum-fast``) against the model
    * - 15
      - Without Cz the feedback above 1/(2 pi Rz C2) is Rz into the 0.3 to
        0.5 pF at S2, which costs OTA2 about 30 degrees.
@@ -165,7 +169,8 @@ named in the last column.
      - A 10 MOhm Rg strip lags 40 degrees at 45 kHz, so the notch moves.
      - minor
      - Rg as a T network with chained arms, carried by the ideal loop.
-     - ``make loop-sqnr``; the model's ``sndr`` rows (pending)
+     - ``make loop-sqnr``; the ``sndr`` rows, where the transfer bench
+       measures the resonator's gain in place (``resonator_gain``)
    * - 18
      - The plan's ranges of r and tau_z held failing pairs.
      - minor
@@ -213,4 +218,73 @@ named in the last column.
        accuracy.
      - ``dac_edge_asymmetry`` row (comparator bench), ``make spectrum`` and
        ``make spectrum-accuracy`` recorded in the verification notes; the
-       model's ``sndr`` rows (pending)
+       ``sndr`` rows, whose model carries each DAC node's own rise and fall
+   * - 25
+     - A 4096-clock transistor spectrum with the sequencer's standard cells
+       takes five to six hours a corner, so no figure that depends on it can
+       be shown within the work on a change.
+     - serious
+     - The 4096-clock spectrum runs with the stand-in sequencer, which is
+       static during the record; one short pair of records at tt, with the
+       cells and with the stand-in, shows that the stand-in changes nothing
+       but the run time.
+     - ``make spectrum-fast`` at tt, ss and ff and ``make standin-check``,
+       recorded in the verification notes
+   * - 26
+     - The noise transfer function follows r and tau_z times the RC product,
+       which spans 0.72 to 1.35 when the passives run against the
+       transistors, and no single set of r, tau_z and g holds 70 dB there.
+     - minor (not a corner of the specification)
+     - Recorded with its analysis; a tuning of C1 and C2, or a loop less
+       sensitive to the RC product, comes after the specification stands.
+     - ``make loop-sqnr`` (ideal loop) and ``make model-crossings`` (loop
+       model with noise) at both crossings, the ``ideal_loop_crossings`` row
+       of the pending file
+   * - 27
+     - The C1 fault makes the transfer bench report integrator 1's gain
+       several times the ideal, and a model that refused such a gain would
+       stop with an error, which signoff does not count as a caught fault.
+     - serious
+     - The model prints ``sndr_db`` for any finite parameters, clipping
+       each integrator at the OTA's measured range and noting it; only a
+       missing or non-numeric parameter is an error.
+     - ``c1_small`` fault caught by ``spec:sndr``; tests of a railing loop,
+       an overloaded loop and missing or garbled parameters in
+       ``tests/test_loop_model.py``
+   * - 28
+     - In a mismatch sample a separate block deck draws other device values
+       from the same seed, so a model fed from block benches would carry
+       another circuit's offsets and DAC levels.
+     - serious
+     - The agreement bench takes both OTAs' offsets (summing nodes held in
+       reset before INT_RUN), the comparator's trip, each DAC node's levels
+       and edges from the transistor modulator run itself; the block
+       benches give the gains, lags and RC product.
+     - ``model_agreement_mismatch`` (three samples at tt)
+   * - 29
+     - The model's done-line named rows of the OTA core and the logic, and
+       its datasheet needed the drawn core, so it could not close on its own.
+     - serious
+     - The datasheet is taken last, on its own; the model's work closes on
+       its own rows.
+     - The datasheet's sign-off run
+   * - 30
+     - At ff and 70 C the OTA keeps its gain only within about 0.1 V a side,
+       so ff is where the transistor loop could compress, and a linear model
+       has no swing limit.
+     - serious
+     - ff joins the spectrum comparison, and the model clips each
+       integrator at the OTA's measured output range (where its gain has
+       halved, from the OTA range deck).
+     - The model within 3 dB of the transistor spectrum at tt, ss and ff
+       (verification notes), ``ota_range_v`` printed by the model bench
+   * - 31
+     - The 4096-clock transistor spectrum at the RC-against-transistor
+       crossings falls under 66 dB while every corner holds, because
+       integrator 2's lag widens the span of loop delays that one set of
+       coefficients must cover.
+     - serious for the product, not a corner of the specification
+     - Recorded and listed. After the specification stands, integrator 2's
+       lag is to be cut or the RC product tuned.
+     - ``make spectrum-crossings`` and ``make model-crossings`` in the
+       verification notes, and a row of the pending file

@@ -645,3 +645,26 @@ form alone gave 2.32 us. An integral-capacitor preset switch 2.4 times wider
 gave 2.42 us, because VBN then charged that capacitor sooner and rose later
 still. Releasing CM_EN one clock later passed at 1.57 us, but one of five ss
 mismatch samples took 2.39 us.
+
+Model reading 0.012 FS low from an input current in reset
+----------------------------------------------------------
+
+The first agreement run at tt put the model at 0.4843 FS against the
+transistors' 0.4962 FS, 0.012 FS apart against a row of 0.01 FS.
+
+*Cause.* The bench read each OTA's offset from the integrators held in
+reset before INT_RUN, in the modulator deck, where the +0.5 FS input is
+applied from the start. The input resistors then carry 0.75 uA a side
+through the reset switches into the OTA outputs, and the OTA holds the
+input that this current needs, I/gm, at its summing nodes: 3.8 mV at tt.
+The model took that for an offset and read 2 x 3.8 mV / 0.6 V low. Reading
+the outputs instead (-2.7 mV, the switches' drop) had been wrong the same
+way, 0.008 FS apart.
+
+*Fix.* The agreement deck (benches/agreement.sp) first runs the same
+circuit with the input at zero up to just before INT_RUN, in the same
+ngspice run and so with the same mismatch draws, and takes each OTA's
+offset from its summing node less its output over its gain. It then runs
+the modulator's conversion from PD release. The model then read 0.4972 FS,
+0.0010 FS from the transistors (``signoff sim signoff/stedra.toml agreement
+--corner tt``, extracted OTA core).

@@ -155,6 +155,207 @@ gave integrator 2 0.73 of its gain and 15.5, 22.3 and 14.7 ns of lag at tt,
 ss and ff. On that circuit T / (1 + T), from integrator 2's loop gain in
 the stability bench, gave lags 1.5 to 2.5 ns shorter.
 
+Loop model
+----------
+
+The loop model (``stedra/model.py``, ``BuiltLoop`` and ``run_loop``) is
+the ideal loop above with the built blocks' figures in place of design
+values. The ``model`` bench of signoff/stedra.toml (benches/model_run.py)
+runs three block decks through signoff's header and cells at the corner
+and sample it is given, builds the model's parameters from their figures
+and prints ``sndr_db``, which the ``sndr`` and ``sndr_stretch`` rows judge,
+with every parameter it used. No parameter is typed in, and nothing is
+kept between runs.
+
+- The transfer bench gives the RC product, each integrator's gain in place
+  against the ideal one (integrator 2's from DAC2 and from x1 apart),
+  integrator 2's lag, the resonator's gain in place, each OTA's gain in
+  place (its output over its summing node at 10 kHz, with the integrator's
+  real load), each OTA's offset (summing node and output with the
+  integrators closed at DC, as the reset switches close them) and the noise
+  estimate. The noise is ngspice's ``.noise`` of both integrators and the
+  resonator, referred from the comparator's input to the differential
+  input, thermal and flicker, integrated from 100 Hz to 78.125 kHz. The
+  model injects it as a seeded white sequence of the same in-band power,
+  held over each clock, at the input. It is an estimate, since ngspice has
+  no periodic noise analysis and the DAC's and comparator's noise is not
+  in it.
+- The comparator bench gives each DAC node's rise and fall, its
+  mid-scale crossing after the comparator's own clock (the CLK pin's delay
+  to it taken out), each node's two settled levels and the comparator's
+  trip point. The model switches each half of each DAC at its own time,
+  plus integrator 2's lag, so the strobe's and the DAC's delay at each
+  corner come from the corner's own run.
+- The OTA range deck (benches/ota_range.sp) sweeps the OTA in a closed
+  loop through its rails and gives the output swing a side at which its
+  gain has halved, the smaller of the two ways. The model clips each
+  integrator's output there at every clock edge and says so, so a loop that
+  overloads reads low. The clip is harder than the OTA's real compression.
+
+The model is advanced exactly over each clock in segments split at the
+DAC edges, with the OTAs' finite gains as leaks on the summing nodes and
+their offsets as constant currents. OTA UGBW enters through the transfer
+bench's gains and lag in place, not as a separate pole. Integrator 1's
+own phase (a lead of up to 7 ns) is not carried. The SNDR is that of a
+-6 dBFS sine at 30.36 kHz (bin 199 of 65536 clocks, prime, after 500
+settling clocks) through a Hann window, whose leakage from a coherent tone
+stays in the tone's three bins, in-band bins up to 78.125 kHz. The bench
+takes about 90 seconds a corner. Its tests are in
+``tests/test_loop_model.py``, ``tests/test_blocks.py`` and
+``tests/test_transfer.py``.
+
+``signoff sim signoff/stedra.toml model --corner tt`` (and ss, ff) of
+26 December 2026 gave (model, parameters from the extracted OTA core in
+both integrators and the other blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - SNDR with noise (dB)
+     - SQNR, noise off (dB)
+     - Noise in band (uV rms)
+     - Integrator 2 lag (ns)
+     - DAC1 edges after the comparator's clock (ns)
+     - Peaks x1 / y2 (V a side), OTA range (V)
+   * - tt
+     - 70.79
+     - 73.14
+     - 40.2
+     - 16.5
+     - 11.6 to 11.7
+     - 0.050 / 0.021, 0.226
+   * - ss
+     - 69.18
+     - 71.20
+     - 42.3
+     - 23.8
+     - 24.4 to 26.1
+     - 0.047 / 0.019, 0.285
+   * - ff
+     - 71.14
+     - 73.34
+     - 39.5
+     - 15.9
+     - 7.1 to 7.2
+     - 0.065 / 0.027, 0.118
+   * - ff at 1.045 V
+     - 71.13
+     - 72.99
+     - 39.5
+     - 16.2
+     -
+     -
+   * - ss devices, low R and C
+     - 64.10
+     - 65.17
+     - 33.1
+     - 19.0
+     -
+     - 0.094 / 0.058, 0.289
+   * - ff devices, high R and C
+     - 66.42
+     - 68.61
+     - 51.2
+     - 18.5
+     -
+     - 0.041 / 0.017, 0.116
+
+The last three rows are ``make model-crossings`` of the same day, which
+runs the model bench at ff with ``--at vdd=1.045`` and, through
+``scripts/crossing.py``, with the ss and ff headers' resistor and capacitor
+files swapped. Every corner holds the specification's 66 dB with 3.1 dB or
+more. With ss devices and low R and C the model gives 64.10 dB, under
+66 dB, and with ff devices and high R and C 66.42 dB. These are the
+crossings of finding 26 of the design review, which the specification's
+corners do not hold, and they stay in the pending file.
+
+Model against the transistors
+-----------------------------
+
+The ``agreement`` bench (benches/agreement_run.py) runs at every corner and
+in three mismatch samples at tt. It runs the transfer and OTA range decks
+for what does not depend on the sample (the RC product, each integrator's
+gain and integrator 2's lag in place, the OTAs' gains in place and the OTA
+range), and the agreement deck (benches/agreement.sp) for the rest. That
+deck holds the modulator bench's circuit and stimulus
+(benches/modulator_circuit.spice). In one ngspice run, and so with one set
+of mismatch draws, it first holds the input at zero until just before
+INT_RUN and takes both OTAs' offsets from the integrators in reset, and
+then runs the modulator's conversion of +0.5 FS from PD release. From that
+record ``stedra/agreement.py`` reads each DAC node's two levels and its
+rise and fall after the comparator's clock, and the comparator's trip, the
+midpoint of the gap in integrator 2's output at the sampling instants that
+separates the decisions. The model then converts +0.5 FS from the
+integrators' reset, with no noise, and both bitstreams go through the
+180-clock sinc2 window after 20 settling clocks. The bench prints
+``error_fs``, the difference of the two readings, which the
+``model_agreement`` and ``model_agreement_mismatch`` rows judge, with both
+readings and every parameter. It takes 12 to 25 minutes, most of it the
+transistor deck.
+
+``signoff sim signoff/stedra.toml agreement --corner tt`` (and ss, ff, and
+tt with ``--samples 3``) of 26 December 2026 gave (model against the
+transistor macro with the extracted OTA core in both integrators):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transistors (FS)
+     - Model (FS)
+     - error_fs
+     - OTA1 / OTA2 offset (mV)
+     - Comparator trip (mV)
+   * - tt
+     - 0.49621
+     - 0.49719
+     - 0.00098
+     - 0.00 / 0.00
+     - 0.36
+   * - ss
+     - 0.49597
+     - 0.49695
+     - 0.00098
+     - 0.00 / 0.00
+     - 0.12
+   * - ff
+     - 0.49280
+     - 0.49621
+     - 0.00342
+     - -0.01 / -0.01
+     - 0.15
+   * - tt, sample 1
+     - 0.49499
+     - 0.49621
+     - 0.00122
+     - 0.15 / -0.50
+     - 1.31
+   * - tt, sample 2
+     - 0.49548
+     - 0.49744
+     - 0.00195
+     - 0.06 / -0.58
+     - -6.50
+   * - tt, sample 3
+     - 0.49426
+     - 0.49597
+     - 0.00171
+     - 0.35 / -0.60
+     - -8.38
+
+Every case holds the rows' 0.01 FS with 0.0066 FS or more to spare. The
+model reads high in every case, by about 0.001 FS at tt and ss and
+0.0034 FS at ff, where the OTAs' gain in place is lowest (41 and 44) and
+the transistors' reading falls furthest below 0.5 FS. From tt's readings,
+the model's and the transistors' move by -0.0010 and -0.0012 FS in
+sample 1 and by -0.0012 and -0.0020 FS in sample 3, where OTA1's offset is
+largest, and by +0.0003 and -0.0007 FS in sample 2. The first run read the offsets with
+the +0.5 FS input applied and missed at tt (0.012 FS); the failure notes
+give its cause. The comparator's trip is read from a few hundred
+decisions, to about 1 mV, and through the resonator it moves the reading
+by under 0.0005 FS.
+
 Crossings
 ---------
 

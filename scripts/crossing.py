@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CASES = {
@@ -71,28 +72,38 @@ def figures(text):
     return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
 
 
-def run(config, bench, case, root):
-    base, old, new = CASES[case]
-    base_dir = root / f"{bench}-{base}"
-    # signoff sim also exits non-zero when a row misses at the base corner, which does not stop
-    # the crossing, so the base run is judged by the deck it leaves.
-    subprocess.run(["signoff", "sim", config, bench, "--corner", base, "--samples", "0",
-                    "--out", str(base_dir)])
-    source = base_dir / "spec" / bench / base
-    if not (source / "run.sp").is_file() or not (source / "cells.spice").is_file():
-        raise CrossingError(f"no run.sp and cells.spice under {source}")
+def base_folder(root, bench, base):
+    """The one folder that a signoff sim run at the base corner left under root."""
+    folders = sorted(path for path in (root / "spec" / bench).glob(f"{base}*") if path.is_dir())
+    if len(folders) != 1:
+        raise CrossingError(f"expected one {base} folder under {root / 'spec' / bench}, found {len(folders)}")
+    source = folders[0]
+    if not (source / "cells.spice").is_file():
+        raise CrossingError(f"no cells.spice under {source}")
+    if not (source / "run.sp").is_file() and not (source / "header.spice").is_file():
+        raise CrossingError(f"neither a deck (run.sp) nor a command's header.spice under {source}")
+    return source
 
-    folder = root / f"{bench}-{case}"
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(source, folder)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    deck = (folder / "run.sp").read_text()
-    deck = swap_passives(deck, old, new, folder)
-    deck = re.sub(r"\bres \w+, cap \w+", f"res {new}, cap {new}", deck, count=1)
-    (folder / "run.sp").write_text(deck)
 
-    init = base_dir / "spice" / ".spiceinit"
+def bench_entry(config, bench):
+    """The bench's entry in the configuration."""
+    try:
+        benches = tomllib.loads(Path(config).read_text()).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"unread configuration {config}: {error}")
+    found = [entry for entry in benches if entry.get("name") == bench]
+    if len(found) != 1:
+        raise CrossingError(f"expected one bench {bench} in {config}, found {len(found)}")
+    return found[0]
+
+
+def moved(text, old, new, folder):
+    text = swap_passives(text, old, new, folder)
+    return re.sub(r"\bres \w+, cap \w+", f"res {new}, cap {new}", text, count=1)
+
+
+def run_deck(folder, base_dir):
+    init = Path(base_dir) / "spice" / ".spiceinit"
     if not init.is_file():
         raise CrossingError(f"no ngspice start-up file at {init}")
     sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -100,20 +111,52 @@ def run(config, bench, case, root):
     (folder / "run.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or re.search(r"^\s*Error", sim.stdout + sim.stderr, re.M):
         raise CrossingError(f"ngspice failed, see {folder / 'run.log'}")
-    lines = figures(sim.stdout)
+    return figures(sim.stdout)
 
-    post = (source / "post.log.cmd")
-    if post.is_file():
-        command = re.search(r"bash -e -o pipefail -c '(.*)'", post.read_text())
-        if not command:
-            raise CrossingError(f"unread post command in {post}")
-        result = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command.group(1)],
-                                env=dict(os.environ, SIGNOFF_DIR=str(folder.resolve())),
-                                capture_output=True, text=True)
-        (folder / "post.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise CrossingError(f"post failed, see {folder / 'post.log'}")
-        lines += figures(result.stdout)
+
+def run_script(command, folder, environment, log):
+    result = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command],
+                            env=dict(os.environ, **environment, SIGNOFF_DIR=str(folder.resolve())),
+                            capture_output=True, text=True)
+    (folder / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CrossingError(f"{command} failed, see {folder / log}")
+    return figures(result.stdout)
+
+
+def run(config, bench, case, root, at=(), base_dir=None):
+    base, old, new = CASES[case]
+    if any("=" not in pair for pair in at):
+        raise CrossingError(f"deck parameters must read NAME=VALUE, not {', '.join(at)}")
+    settings = [item for pair in at for item in ("--at", pair)]
+    entry = bench_entry(config, bench)
+    if base_dir is None:
+        base_dir = root / f"{bench}-{base}"
+        # signoff sim also exits non-zero when a row misses at the base corner, which does not
+        # stop the crossing, so the base run is judged by the folder it leaves.
+        subprocess.run(["signoff", "sim", config, bench, "--corner", base, "--samples", "0",
+                        *settings, "--out", str(base_dir)])
+    # A base run given on the command line is not rerun: its deck is read while it runs or after.
+    source = base_folder(Path(base_dir), bench, base)
+
+    folder = root / f"{bench}-{case}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    # The scripts read the deck's parameters as signoff sets them, SIGNOFF_NAME=value.
+    environment = {f"SIGNOFF_{name.upper()}": value for name, value in (pair.split("=", 1) for pair in at)}
+    if "command" in entry:
+        shutil.copy(source / "cells.spice", folder)
+        (folder / "header.spice").write_text(moved((source / "header.spice").read_text(), old, new, folder))
+        environment.update(SIGNOFF_HEADER=str((folder / "header.spice").resolve()),
+                           SIGNOFF_NETLIST=str((folder / "cells.spice").resolve()),
+                           SIGNOFF_CORNER=case, SIGNOFF_RES=new, SIGNOFF_CAP=new)
+        lines = run_script(entry["command"], folder, environment, "command.log")
+    else:
+        shutil.copy(source / "cells.spice", folder)
+        (folder / "run.sp").write_text(moved((source / "run.sp").read_text(), old, new, folder))
+        lines = run_deck(folder, base_dir)
+        if entry.get("post"):
+            lines += run_script(entry["post"], folder, environment, "post.log")
     if not lines:
         raise CrossingError(f"{bench} printed no figures at {case}")
     print(f"{bench} {case}: " + ", ".join(lines))
@@ -125,9 +168,13 @@ def main():
     parser.add_argument("case", choices=sorted(CASES))
     parser.add_argument("--config", default="signoff/stedra.toml")
     parser.add_argument("--out", default="build/crossing")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="a deck parameter, passed to signoff sim for the base run")
+    parser.add_argument("--base-dir", type=Path,
+                        help="an existing signoff sim folder at the base corner, not rerun")
     args = parser.parse_args()
     try:
-        run(args.config, args.bench, args.case, Path(args.out))
+        run(args.config, args.bench, args.case, Path(args.out), args.at, args.base_dir)
     except CrossingError as error:
         sys.exit(f"crossing: {error}")
 

@@ -79,6 +79,13 @@ def bits_after(time, clock, dout, start, count, threshold):
     return (levels > threshold).astype(int), edges[:count + 1]
 
 
+def bits_after_release(time, clock, int_run, dout, count):
+    """Decisions of the count clocks after INT_RUN rises, with logic at half the clock's high."""
+    threshold = 0.5 * float(np.max(clock))
+    run = first_crossing(time, int_run, threshold, "rise")
+    return bits_after(time, clock, dout, run, count, threshold)
+
+
 # POWER
 
 def average(time, signal, start, stop):

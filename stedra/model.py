@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
-from stedra import spectrum
+from stedra import measure, spectrum
 
 
 class ModelError(ValueError):
@@ -524,6 +524,369 @@ def choose(designs, worsts, named=tuple(CASES), corners=CORNERS, target=TARGET_D
 def sweep_designs(cz=CZ):
     return [Design(ratio=ratio, tau_z=tau_z, cz=cz, resonator=resonator)
             for ratio, tau_z, resonator in itertools.product(SWEEP_RATIOS, SWEEP_TAU_Z, SWEEP_RESONATORS)]
+
+
+# LOOP MODEL
+# The loop as built. Every parameter comes from a block bench at one corner and mismatch sample,
+# and any finite set of them gives an SNDR: a loop that rails reads low, with a note, so that a
+# planted fault fails its row instead of stopping the bench.
+
+STATE_NAMES = ("x1", "x2", "z", "sine", "cosine", "unit")
+NOISE_SEED = 1
+
+
+@dataclass(frozen=True)
+class Half:
+    """One DAC output node: its two levels in V and its mid-scale crossings after the sampling instant."""
+    high: float
+    low: float
+    rise: float
+    fall: float
+
+
+@dataclass(frozen=True)
+class Dac:
+    """A differential DAC. DOUT = 1 puts the P node low and the N node high."""
+    p: Half
+    n: Half
+
+    def level(self, p_high, n_high):
+        """Differential feedback in FS, (N - P) / full scale, +1 for DOUT = 1 at the ideal levels."""
+        return ((self.n.high if n_high else self.n.low) - (self.p.high if p_high else self.p.low)) / FULL_SCALE
+
+
+@dataclass(frozen=True)
+class Parameters:
+    rc_scale: float  # RC product against tt
+    int1_gain: float  # integrator transfers in place against the ideal ones
+    int2_gain: float  # DAC2 into integrator 2
+    int2_x1_gain: float  # x1 into integrator 2
+    resonator_gain: float
+    int2_lag: float  # s, integrator 2's delay in place
+    ota1_gain: float  # V/V in place
+    ota2_gain: float
+    ota_range: float  # V a side at which the OTA's gain has halved
+    ota1_offset: float  # V differential, input-referred, which each summing node holds
+    ota2_offset: float
+    comparator_trip: float  # V differential at the comparator input
+    dac1: Dac
+    dac2: Dac
+    noise_density: float = 0.0  # V per root Hz differential, input-referred; zero for none
+
+    FIGURES = ("rc_scale", "int1_gain", "int2_gain", "int2_x1_gain", "resonator_gain", "int2_lag_ns",
+               "ota1_gain", "ota2_gain", "ota_range_v", "ota1_offset_mv", "ota2_offset_mv",
+               "comparator_trip_mv", "noise_nv_rthz")
+    HALVES = tuple(f"dac{k}_{side}_{what}" for k in (1, 2) for side in "pn"
+                   for what in ("high_v", "low_v", "rise_ns", "fall_ns"))
+
+    @classmethod
+    def from_figures(cls, figures):
+        """Parameters from bench figures by name; a missing or non-numeric one is an error."""
+        values = {}
+        for name in cls.FIGURES + cls.HALVES:
+            if name not in figures:
+                raise ModelError(f"parameter {name} is missing")
+            try:
+                value = float(figures[name])
+            except (TypeError, ValueError):
+                raise ModelError(f"parameter {name} = {figures[name]!r} is not a number") from None
+            if not np.isfinite(value):
+                raise ModelError(f"parameter {name} = {value} is not finite")
+            values[name] = value
+
+        def dac(k):
+            def half(side):
+                key = f"dac{k}_{side}_"
+                return Half(values[key + "high_v"], values[key + "low_v"],
+                            values[key + "rise_ns"] * 1e-9, values[key + "fall_ns"] * 1e-9)
+            return Dac(half("p"), half("n"))
+
+        return cls(values["rc_scale"], values["int1_gain"], values["int2_gain"], values["int2_x1_gain"],
+                   values["resonator_gain"], values["int2_lag_ns"] * 1e-9, values["ota1_gain"],
+                   values["ota2_gain"], values["ota_range_v"], values["ota1_offset_mv"] * 1e-3,
+                   values["ota2_offset_mv"] * 1e-3, values["comparator_trip_mv"] * 1e-3, dac(1), dac(2),
+                   values["noise_nv_rthz"] * 1e-9)
+
+    def figures(self):
+        """The parameters by the names that from_figures reads."""
+        out = {"rc_scale": self.rc_scale, "int1_gain": self.int1_gain, "int2_gain": self.int2_gain,
+               "int2_x1_gain": self.int2_x1_gain, "resonator_gain": self.resonator_gain,
+               "int2_lag_ns": self.int2_lag * 1e9, "ota1_gain": self.ota1_gain, "ota2_gain": self.ota2_gain,
+               "ota_range_v": self.ota_range, "ota1_offset_mv": self.ota1_offset * 1e3,
+               "ota2_offset_mv": self.ota2_offset * 1e3, "comparator_trip_mv": self.comparator_trip * 1e3,
+               "noise_nv_rthz": self.noise_density * 1e9}
+        for k, dac in ((1, self.dac1), (2, self.dac2)):
+            for side, half in (("p", dac.p), ("n", dac.n)):
+                out[f"dac{k}_{side}_high_v"] = half.high
+                out[f"dac{k}_{side}_low_v"] = half.low
+                out[f"dac{k}_{side}_rise_ns"] = half.rise * 1e9
+                out[f"dac{k}_{side}_fall_ns"] = half.fall * 1e9
+        return out
+
+
+def ota_offset(summing, output, gain):
+    """An OTA's input-referred offset from its summing node and output held in reset (V)."""
+    return summing - output / gain
+
+
+def ideal_parameters(delay=0.0, scale=1.0, noise_density=0.0):
+    """The ideal loop of the design as a parameter set: unit gains, one delay, exact levels."""
+    half = Half(FULL_SCALE / 2, -FULL_SCALE / 2, delay, delay)
+    dac = Dac(half, half)
+    return Parameters(scale, 1.0, 1.0, 1.0, 1.0, 0.0, np.inf, np.inf, np.inf, 0.0, 0.0, 0.0, dac, dac,
+                      noise_density)
+
+
+class BuiltLoop:
+    """State-space loop of the parameters, time in clock periods and signals in FS.
+
+    Inputs are DAC1, DAC2 and the input-referred noise; the unit state carries every constant
+    (offsets). x1 and x2 hold the capacitor voltages. Each summing node sits at its OTA's offset,
+    so each integrator's output is its state less that offset, and y = x2 + z is integrator 2's.
+    """
+
+    def __init__(self, parameters, design=None, omega=0.0):
+        design = design or Design()
+        par = parameters
+        self.parameters = par
+        self.notes = []
+        a1 = PERIOD / (R1 * C1) * par.int1_gain / par.rc_scale
+        a2 = PERIOD / (R2 * C2) * par.int2_x1_gain / par.rc_scale
+        b2 = design.ratio * PERIOD / (R1 * C1) * PERIOD / (R2 * C2) * par.int2_gain / par.rc_scale
+        g = design.resonator * par.resonator_gain / par.rc_scale
+        tau_z = design.tau_z * par.rc_scale
+        tau_c = design.tau_z * design.cz / C2 * par.rc_scale
+        self.coefficients = {"a1": a1, "a2": a2, "b2": b2, "g": g, "tau_z": tau_z, "tau_c": tau_c}
+        for name, value in self.coefficients.items():
+            if value <= 0 and name not in ("tau_z", "tau_c"):
+                self.notes.append(f"{name} of {value:.3g} is not above zero, so the loop cannot hold")
+        for name in ("ota1_gain", "ota2_gain"):
+            if not getattr(par, name) > 1:
+                self.notes.append(f"{name} of {getattr(par, name):.3g} leaves no integrator")
+
+        self.e1 = -par.ota1_offset / FULL_SCALE  # output offsets in FS; each summing node sits at -e
+        self.e2 = -par.ota2_offset / FULL_SCALE
+        self.threshold = (par.comparator_trip + par.ota2_offset) / FULL_SCALE
+        self.range = 2 * par.ota_range / FULL_SCALE if par.ota_range > 0 else 0.0
+
+        leak1 = (2 * a1 + g) / par.ota1_gain if par.ota1_gain != 0 else 0.0
+        leak2 = (a2 + b2) / par.ota2_gain if par.ota2_gain != 0 else 0.0
+        size = len(STATE_NAMES)
+        matrix = np.zeros((size, size))
+        drive = np.zeros((size, 3))
+
+        # integrator 1: input, DAC1, resonator from y, and every conductance into S1 against its offset
+        matrix[0] = [-leak1, -g, -g, a1, 0.0, (2 * a1 + g) * self.e1 - leak1 * self.e1 - g * self.e2]
+        drive[0] = [-a1, 0.0, a1]
+
+        # current into the C2 branch
+        current = np.array([a2, -leak2, -leak2, 0.0, 0.0,
+                            a2 * self.e1 + (a2 + b2) * self.e2 - leak2 * self.e2])
+        current_drive = np.array([0.0, -b2, 0.0])
+        matrix[1] = current
+        drive[1] = current_drive
+
+        # Rz with Cz across it
+        if tau_z > 0 and tau_c > 0:
+            matrix[2] = tau_z / tau_c * current
+            matrix[2, 2] -= 1 / tau_c
+            drive[2] = tau_z / tau_c * current_drive
+
+        # input oscillator
+        matrix[3, 4] = omega
+        matrix[4, 3] = -omega
+        self.matrix = matrix
+        self.drive = drive
+
+    def edges(self, previous, decision):
+        """[(start, (dac1, dac2))] over one clock, start in periods, from one decision to the next."""
+        par = self.parameters
+        states = []
+        for dac in (par.dac1, par.dac2):
+            states.append({"p": previous < 0, "n": previous > 0})
+        events = []
+        if previous != decision:
+            for index, dac in enumerate((par.dac1, par.dac2)):
+                if decision > 0:
+                    events += [(dac.p.fall + par.int2_lag, index, "p", False),
+                               (dac.n.rise + par.int2_lag, index, "n", True)]
+                else:
+                    events += [(dac.p.rise + par.int2_lag, index, "p", True),
+                               (dac.n.fall + par.int2_lag, index, "n", False)]
+
+        def levels():
+            return tuple(dac.level(state["p"], state["n"]) for dac, state in zip((par.dac1, par.dac2), states))
+
+        segments = [(0.0, levels())]
+        for time, index, half, high in sorted(events):
+            start = min(max(time / PERIOD, 0.0), 1.0)
+            states[index][half] = high
+            if start == segments[-1][0]:
+                segments[-1] = (start, levels())
+            elif start < 1.0:
+                segments.append((start, levels()))
+        return segments
+
+
+def _clock_maps(loop, segments, noise_column):
+    """Affine maps of one clock: (transition, offset) at each segment end, and the noise vector."""
+    size = loop.matrix.shape[0]
+    augmented_size = size + 3
+    ends = [start for start, _ in segments[1:]] + [1.0]
+    transition = np.eye(size)
+    offset = np.zeros(size)
+    noise = np.zeros(size)
+    maps = []
+    for (start, levels), end in zip(segments, ends):
+        augmented = np.zeros((augmented_size, augmented_size))
+        augmented[:size, :size] = loop.matrix
+        augmented[:size, size:] = loop.drive
+        exponential = expm(augmented * (end - start))
+        phi, gamma = exponential[:size, :size], exponential[:size, size:]
+        transition = phi @ transition
+        offset = phi @ offset + gamma[:, :2] @ np.asarray(levels)
+        noise = phi @ noise + gamma[:, noise_column]
+        maps.append((transition, offset))
+    return maps, noise
+
+
+def _robust_sndr(bits, tone_bin, points):
+    """SNDR in dB of a +-1 sequence, and a note where the record is not a clean tone."""
+    powers = spectrum.bin_powers(np.asarray(bits, dtype=float))
+    edge = spectrum.band_bin(points, spectrum.BAND, CLOCK)
+    in_band = powers[spectrum.DC_BINS:edge + 1]
+    span = slice(tone_bin - 1, tone_bin + 2)
+    signal = float(np.sum(powers[span]))
+    noise = float(np.sum(in_band)) - signal
+    note = None
+    if spectrum.DC_BINS + int(np.argmax(in_band)) != tone_bin:
+        note = "the largest in-band bin is not the signal's"
+    floor = 1e-30
+    value = 10 * np.log10(max(signal, floor) / max(noise, floor))
+    return float(np.clip(value, -200.0, 200.0)), note
+
+
+def noise_sequence(density, clocks, seed=NOISE_SEED):
+    """Input-referred noise in FS, one value held over each clock, for a density in V per root Hz.
+
+    Held for a clock, a sequence of variance s**2 has a one-sided density 2 s**2 T near DC."""
+    if not density > 0:
+        return np.zeros(clocks)
+    sigma = density / np.sqrt(2 * PERIOD) / FULL_SCALE
+    return np.random.default_rng(seed).standard_normal(clocks) * sigma
+
+
+def forced_response(parameters, levels, design=None):
+    """Integrator 2's output y at each clock edge, both DACs forced to levels (FS) from CLK."""
+    loop = BuiltLoop(parameters, design)
+    state = np.zeros(loop.matrix.shape[0])
+    state[5] = 1.0
+    outputs = []
+    for level in levels:
+        outputs.append(state[1] + state[2])
+        transition, offset = _clock_maps(loop, [(0.0, (level, level))], 2)[0][-1]
+        state = transition @ state + offset
+    return np.array(outputs)
+
+
+@dataclass
+class LoopResult:
+    bits: np.ndarray  # +-1
+    sndr_db: float
+    x1_peak: float  # V a side, integrator outputs at the clock edges and DAC switching instants
+    y2_peak: float
+    clipped: int  # clocks at which an integrator stood at the OTA's range
+    notes: list
+
+
+def run_loop(parameters, clocks, amplitude=AMPLITUDE, frequency=0.0, phase=0.0, noise=True,
+             seed=NOISE_SEED, design=None, settle=0):
+    """Decisions of the built loop over clocks, from the integrators' reset."""
+    omega = 2 * np.pi * frequency * PERIOD
+    loop = BuiltLoop(parameters, design, omega)
+    notes = list(loop.notes)
+    size = loop.matrix.shape[0]
+    kinds = {}
+    noise_vector = None
+    for kind, (previous, decision) in enumerate(TRANSITIONS):
+        maps, noise_vector = _clock_maps(loop, loop.edges(previous, decision), 2)
+        kinds[kind] = maps
+
+    state = np.zeros(size)
+    state[3] = amplitude * np.sin(phase)
+    state[4] = amplitude * np.cos(phase)
+    state[5] = 1.0
+    draws = noise_sequence(parameters.noise_density if noise else 0.0, clocks, seed)
+
+    limit = loop.range if loop.range > 0 else np.inf
+    bits = np.empty(clocks, dtype=np.int8)
+    peaks = np.zeros(2)
+    clipped = 0
+    previous = None
+    for clock in range(clocks):
+        output = state[1] + state[2] + loop.e2
+        decision = 1 if output - loop.e2 >= loop.threshold else -1
+        if previous is None:
+            previous = decision
+        kind = 2 * (previous > 0) + (decision > 0)
+        if clock >= settle:
+            for transition, offset in kinds[kind]:
+                end = transition @ state + offset
+                peaks = np.maximum(peaks, np.abs([end[0] + loop.e1, end[1] + end[2] + loop.e2]))
+        state = kinds[kind][-1][0] @ state + kinds[kind][-1][1] + draws[clock] * noise_vector
+        if not np.all(np.isfinite(state)):
+            notes.append(f"the loop state left the finite range at clock {clock}")
+            bits[clock:] = decision
+            break
+        first = state[0] + loop.e1
+        second = state[1] + state[2] + loop.e2
+        if abs(first) > limit or abs(second) > limit:
+            clipped += 1
+            state[0] = np.clip(first, -limit, limit) - loop.e1
+            state[1] = np.clip(second, -limit, limit) - loop.e2 - state[2]
+        bits[clock] = decision
+        previous = decision
+    if clipped:
+        notes.append(f"an integrator stood at the OTA's output range in {clipped} of {clocks} clocks")
+    side = FULL_SCALE / 2
+    return LoopResult(bits, np.nan, peaks[0] * side, peaks[1] * side, clipped, notes)
+
+
+def loop_sndr(parameters, points=POINTS, settle=SETTLE, tone=TONE, amplitude=AMPLITUDE, noise=True,
+              seed=NOISE_SEED, design=None):
+    """SNDR of the built loop for a sine at the coherent prime bin nearest tone."""
+    tone_bin = signal_bin(points, tone)
+    frequency = spectrum.bin_frequency(points, tone_bin, CLOCK)
+    result = run_loop(parameters, settle + points, amplitude, frequency, 0.0, noise, seed, design, settle)
+    result.bits = result.bits[settle:]
+    result.sndr_db, note = _robust_sndr(result.bits, tone_bin, points)
+    if note:
+        result.notes.append(note)
+    return result
+
+
+def record_sndr(parameters, clocks, tone_bin, settle, start, noise=False, design=None):
+    """SNDR of one record as the spectrum bench takes it: the sine runs from time zero, the loop
+    leaves reset at start (on a clock edge), and the record drops the decision of that edge and
+    settle more before clocks decisions in a Hann window."""
+    frequency = spectrum.bin_frequency(clocks, tone_bin, CLOCK)
+    phase = 2 * np.pi * frequency * start
+    result = run_loop(parameters, 1 + settle + clocks, AMPLITUDE, frequency, phase, noise, design=design)
+    result.bits = result.bits[1 + settle:]
+    result.sndr_db, note = _robust_sndr(result.bits, tone_bin, clocks)
+    if note:
+        result.notes.append(note)
+    return result
+
+
+def dc_reading(parameters, value, settle=20, window=180, skip=1, design=None):
+    """Sinc2 reading in FS of a DC input of value FS from the integrators' reset.
+
+    The loop's first decision, on the edge that releases the integrators, is dropped by skip,
+    as the transistor bench reads from the edge after INT_RUN."""
+    result = run_loop(parameters, skip + settle + window, value, 0.0, np.pi / 2, noise=False, design=design)
+    bits = (result.bits[skip:] > 0).astype(int)
+    return measure.sinc2_estimate(bits, settle, window), result
 
 
 # COMMAND LINE

@@ -58,3 +58,34 @@ def test_deck_with_two_resistor_corners_fails(tmp_path):
 def test_figures_skip_other_lines():
     text = "Doing analysis\nint1_dm_pm_deg = 84.19\nrow x, met\nvalue = nan\n"
     assert crossing.figures(text) == ["int1_dm_pm_deg = 84.19", "value = nan"]
+
+
+def test_base_folder_takes_a_deck_or_a_command(tmp_path):
+    for kind, name in (("deck", "run.sp"), ("command", "header.spice")):
+        folder = tmp_path / kind / "spec" / "bench" / "ss_bin_7.0"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("")
+        (folder / name).write_text("")
+        assert crossing.base_folder(tmp_path / kind, "bench", "ss") == folder
+
+
+def test_base_folder_refuses_an_empty_or_doubled_run(tmp_path):
+    folder = tmp_path / "spec" / "bench" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("")
+    with pytest.raises(crossing.CrossingError, match="neither"):
+        crossing.base_folder(tmp_path, "bench", "ss")
+    (tmp_path / "spec" / "bench" / "ss_other").mkdir()
+    with pytest.raises(crossing.CrossingError, match="found 2"):
+        crossing.base_folder(tmp_path, "bench", "ss")
+
+
+def test_bench_entry_needs_one_bench(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('[[bench]]\nname = "model"\ncommand = "python3 run.py"\n')
+    assert crossing.bench_entry(config, "model")["command"] == "python3 run.py"
+    with pytest.raises(crossing.CrossingError, match="found 0"):
+        crossing.bench_entry(config, "ota")
+    config.write_text("[[bench]\nname =")
+    with pytest.raises(crossing.CrossingError, match="unread"):
+        crossing.bench_entry(config, "model")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stedra.measure import (MeasureError, average, bits_after, crossings, delivered_power,
+from stedra.measure import (MeasureError, average, bits_after, bits_after_release, crossings, delivered_power,
                             peak_deviation, settled_from, sinc2_estimate, sinc2_weights, wakeup_time)
 
 
@@ -60,6 +60,21 @@ def test_bits_read_one_edge_later():
     bits, edges = bits_after(time, clock, dout, start=0.5 * period, count=10, threshold=0.9)
     assert list(bits) == [int(x) for x in pattern[1:11]]
     assert edges[0] == pytest.approx(period, abs=1e-9)
+
+
+def test_bits_after_release_start_at_the_edge_after_int_run():
+    period = 100e-9
+    time = np.arange(0, 30 * period, 1e-9)
+    clock = ((time % period) < period / 2).astype(float) * 1.8
+    pattern = np.arange(30) % 3 == 0
+    k = np.floor((time - period / 2) / period).astype(int)
+    dout = np.where(k >= 0, pattern[np.clip(k, 0, 29)], 0) * 1.8
+    int_run = np.where(time > 4.3 * period, 1.8, 0.0)
+    bits, edges = bits_after_release(time, clock, int_run, dout, 10)
+    assert list(bits) == [int(x) for x in pattern[5:15]]
+    assert edges[0] == pytest.approx(5 * period, abs=1e-9)
+    with pytest.raises(MeasureError):
+        bits_after_release(time, clock, np.zeros(time.size), dout, 10)
 
 
 def test_bits_need_enough_edges():

@@ -20,8 +20,11 @@ Every figure below comes from the `signoff run signoff/stedra.toml` that CI made
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
+| SNDR, -6 dBFS sine in 78.125 kHz, with the noise estimate | at least 66 dB | 69.18 | ss | model |
 | Conversion of +0.5 FS, sinc2 | 0.49 to 0.51 FS | 0.4928 | ff | modulator |
 | Active power | at most 120 uW | 67.2 | tt | modulator |
+| Model against transistors at +0.5 FS, sinc2 | at most 0.01 FS | 0.0034 | ff | agreement |
+| The same over three mismatch samples | at most 0.01 FS | 0.0020 | tt sample 2 | agreement |
 | OTA unity-gain bandwidth, 2 pF | at least 12 MHz | 14.9 | ss | ota |
 | OTA DC gain | at least 34 dB | 34.97 | ff | ota |
 | DTMOS forward bias | at most 0.45 V | 0.420 | ss | ota |
@@ -44,7 +47,7 @@ Every figure below comes from the `signoff run signoff/stedra.toml` that CI made
 | DAC halves' edge asymmetry | at most 0.2 ns | 0.078 | ss | comparator |
 | DAC2 current 60 ns after an edge | at least 99 % | 100 | tt | dac2_settle |
 
-The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW from 20.3 MHz, forward bias up to 0.357 V). The SNDR rows wait for the loop model. The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback, drawn into the core and its schematic, is caught by the CM phase-margin row (-116.1 to -142.6 degrees). The planted fault of a sequencer that raises INT_RUN before CM_EN is caught by the sequencer bench (720 failures).
+The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW from 20.3 MHz, forward bias up to 0.357 V). The SNDR row is judged on the loop model, whose parameters come from block benches of the same corner (below); the 72 dB stretch row is missed at every corner (70.79, 69.18 and 71.14 dB at tt, ss and ff). The last seven rows are the project's own. The planted fault of a CMFB sense wired for positive feedback, drawn into the core and its schematic, is caught by the CM phase-margin row (-116.1 to -142.6 degrees). The planted fault of a sequencer that raises INT_RUN before CM_EN is caught by the sequencer bench (720 failures), and the planted fault of C1 drawn at a tenth of its area by the SNDR row (the model reads integrator 1's gain at 6.97 times the ideal and gives 31.5 dB at tt).
 
 ### Ideal loop and transistor spectrum
 
@@ -80,12 +83,12 @@ Route the sequencer with the stock OpenROAD flow and print its DRC violations an
 
 | Path | Content |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block: ota, ota_wells (the drawn core's well junctions), cvb_bias, integrator (with the Rd2 and resonator networks), dac, comparator, level_up and the top stedra |
+| circuits/ | one hand-written SPICE subcircuit a block: ota, ota_wells (the drawn core's well junctions), cvb_bias, integrator (with the Rd2 and resonator networks and the loop filter that joins both integrators), dac, comparator, level_up and the top stedra |
 | rtl/sequencer.sv | power-up sequencer and DOUT retiming |
 | flow/ | the sequencer's settings and SDC for the stock OpenROAD flow |
 | layout/ | Magic script of the OTA core: shared drawing procedures, one part a file and the top |
-| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice, the flow script and its timing script, the crossing runner and the layout picture |
+| scripts/ | Yosys synthesis of the sequencer to sky130_fd_sc_hd, the netlist writer for ngspice, the flow script and its timing script, the crossing runner, the stand-in check and the layout picture |
 | benches/ | ngspice decks and their Python posts, and the sequencer's Icarus testbenches and their runner |
-| stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum, the flow's report reader) and the ideal CT loop |
+| stedra/ | measurement code (sinc2 estimate, power, wake-up time, loop gain, spectrum, integrator transfers and noise, the model's parameters from a transistor run, the flow's report reader), the block decks that the model and agreement benches run, and the CT loop model |
 | signoff/ | the sign-off configurations of the macro and the OTA core, the locked limits and the pending list |
 | doc/ | design review table, design failures and the verification runs outside CI |
