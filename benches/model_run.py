@@ -13,6 +13,8 @@ from stedra.waveform import column, read_table  # noqa: E402
 
 DAC_NODES = ("dac1_p", "dac1_n", "dac2_p", "dac2_n")
 RECORD_START = 1.5e-6  # s, the spectrum benches' INT_RUN edge after PD falls at 333 ns
+RECORD_COUNT = 20  # later records for the spread
+RECORD_SPACING = 101  # clocks between their starts
 
 
 def transfer_figures(folder, header, netlist):
@@ -112,6 +114,13 @@ def main():
         print(f"record_sqnr_db = {record.sndr_db:.3f}")
         for note in record.notes:
             print(f"note: record: {note}")
+        # One record of a 1-bit loop moves by dB with any small change, so the same record taken
+        # later in the run shows its spread.
+        others = [model.record_sndr(parameters, clocks, tone_bin, settle + RECORD_SPACING * (index + 1),
+                                    RECORD_START).sndr_db for index in range(RECORD_COUNT)]
+        print(f"record_sqnr_low_db = {min(others):.3f}")
+        print(f"record_sqnr_median_db = {float(np.median(others)):.3f}")
+        print(f"record_sqnr_high_db = {max(others):.3f}")
     return 0
 
 

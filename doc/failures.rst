@@ -668,3 +668,20 @@ offset from its summing node less its output over its gain. It then runs
 the modulator's conversion from PD release. The model then read 0.4972 FS,
 0.0010 FS from the transistors (``signoff sim signoff/stedra.toml agreement
 --corner tt``, extracted OTA core).
+
+Detailed record written through a fine output grid
+--------------------------------------------------
+
+The second pair of short records for the stand-in check, written on a
+0.1 ns grid to resolve the enables' edges, held values of thousands of
+volts on every node (CLK up to 29 kV), and the check stopped at its first
+crossing.
+
+*Cause.* The spectrum record sets ngspice's ``interp`` option, which writes
+the waveforms interpolated onto the transient's output step. With the step
+at 0.1 ns, finer than many of the simulator's own steps, the interpolated
+values were garbage; on the 1 ns grid of the spectrum records they are not.
+
+*Fix.* The detailed record (``--at detail=1``) no longer sets ``interp``
+and writes every time point of the simulation; the spectrum records keep
+the 1 ns grid.

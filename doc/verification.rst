@@ -563,9 +563,8 @@ with the sequencer's cells replaced by ideal sources and the decisions read
 from the comparator's D, gave 74.11 dB at tt (HD2 -82.0 dBc) and 69.82 dB
 at ss (HD2 -75.9 dBc) with the signal in bin 13 (schematic). They are not
 make targets. ``make spectrum CLOCKS=4096 BIN=7`` and ``make spectrum-fast
-CLOCKS=4096 BIN=7`` at tt and ss were started on 25 December 2026 and had
-not finished when these notes were written, so the specification's 4096-clock
-figure is still open.
+CLOCKS=4096 BIN=7`` at tt and ss were started on 25 December 2026 on that
+circuit and have no record on file; the drawn core's records are below.
 
 With the drawn core, the transistor spectrum at tt was run again with the
 stand-in sequencer: ``make spectrum-fast CLOCKS=1024 BIN=3 CORNER=tt`` took
@@ -581,6 +580,41 @@ replaces with ideal sources and one XSPICE flip-flop. The same short record
 on the drawn core with the earlier half-OTA bias replica, written with nf,
 gave 70.85 dB (HD2 -72.5 dBc). A 4096-clock record of that circuit, started
 with it, was stopped unfinished.
+
+4096-clock records on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make spectrum-fast CLOCKS=4096 BIN=7`` was started at tt, ss and ff on
+26 December 2026 at 06:13, each on its own ngspice thread, and ``make
+spectrum-crossings`` (the same record at the two RC-against-transistor
+crossings, from the ss and ff decks) beside them. Each record is 128
+settling clocks and 4096 analysed ones with the signal in bin 7
+(17.09 kHz), about four and a half hours of CPU on one thread. The
+transient carries no device noise, so the model is compared with its noise
+estimate off: ``make model-record`` runs the model bench at the same corner
+with ``--at clocks=4096 --at bin=7 --at settle=128`` and prints the model's
+SQNR for the same record (the sine from time zero, the loop released on
+the INT_RUN edge at 1.5 us, the same settling, window and bins), and the
+spread of 20 later records of the same model run, since one record of a
+1-bit loop moves by several dB with any small change.
+
+SPECTRUM_TABLE
+
+Stand-in sequencer
+~~~~~~~~~~~~~~~~~~
+
+``make standin-check`` runs a short record at tt (300 clocks after 20
+settling clocks, signal in bin 1, the spectrum bench's tolerances) with
+the sequencer's cells (``record_cells`` bench, the spectrum deck) and with
+the stand-in (``record_standin``, the spectrum-fast deck), both writing the
+enables, their complements, the DAC nodes and both integrators' outputs at
+every time point, and ``scripts/standin_check.py`` compares the two. The
+stand-in passes where every enable and complement switches within 1 ns of
+the cells', and, up to the first decision that differs, every DAC node
+crosses mid-scale within 0.1 ns of the other record's and both
+integrators' outputs agree within 1 mV at every clock edge.
+
+STANDIN_TEXT
 
 Drawn OTA core
 --------------
