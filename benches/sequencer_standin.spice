@@ -2,18 +2,19 @@
 * Diagnostic stand-in for the synthesized sequencer, used by the spectrum_fast bench only.
 * The enables are ideal sources at the times that the step table of rtl/sequencer.sv gives for
 * that bench's PD, which falls at 333 ns, and CLK, which rises every 100 ns from 0: BIAS_EN at
-* 600 ns, CM_EN at 1100 ns, INT_RUN and CMP_EN at 1500 ns and READY at 1900 ns, each 0.2 ns after
-* its edge as from a flip-flop. PD itself is not read. DOUT is DEC AND READY taken on the CLK
-* falling edge by an XSPICE flip-flop, as the sequencer retimes it.
-vbias bias_en vss pwl(0 0 600.2n 0 600.4n {dvdd})
-vbiasn bias_en_n vss pwl(0 {dvdd} 600.2n {dvdd} 600.4n 0)
-vcm cm_en vss pwl(0 0 1100.2n 0 1100.4n {dvdd})
-vcmn cm_en_n vss pwl(0 {dvdd} 1100.2n {dvdd} 1100.4n 0)
-vrun int_run vss pwl(0 0 1500.2n 0 1500.4n {dvdd})
-vrunn int_run_n vss pwl(0 {dvdd} 1500.2n {dvdd} 1500.4n 0)
-vcmp cmp_en vss pwl(0 0 1500.2n 0 1500.4n {dvdd})
-vcmpn cmp_en_n vss pwl(0 {dvdd} 1500.2n {dvdd} 1500.4n 0)
-vready ready vss pwl(0 0 1900.2n 0 1900.4n {dvdd})
+* 600 ns, CM_EN at 1100 ns, INT_RUN and CMP_EN at 1500 ns and READY at 1900 ns. Each crosses half
+* DVDD when the sequencer's cells make it cross at tt (make standin-check), 0.5 to 1.0 ns after
+* its CLK edge, the complements later than the enables. PD itself is not read. DOUT is DEC AND
+* READY taken on the CLK falling edge by an XSPICE flip-flop, as the sequencer retimes it.
+vbias bias_en vss pwl(0 0 600.81n 0 601.01n {dvdd})
+vbiasn bias_en_n vss pwl(0 {dvdd} 601.07n {dvdd} 601.27n 0)
+vcm cm_en vss pwl(0 0 1100.68n 0 1100.88n {dvdd})
+vcmn cm_en_n vss pwl(0 {dvdd} 1101.05n {dvdd} 1101.25n 0)
+vrun int_run vss pwl(0 0 1500.68n 0 1500.88n {dvdd})
+vrunn int_run_n vss pwl(0 {dvdd} 1500.96n {dvdd} 1501.16n 0)
+vcmp cmp_en vss pwl(0 0 1500.88n 0 1501.08n {dvdd})
+vcmpn cmp_en_n vss pwl(0 {dvdd} 1501.19n {dvdd} 1501.39n 0)
+vready ready vss pwl(0 0 1900.82n 0 1901.02n {dvdd})
 cdec dec vss 2f $ about the input of the sequencer's AND gate
 aread [clk dec ready] [clk_d dec_d ready_d] standin_adc
 agate [dec_d ready_d] gated_d standin_and
