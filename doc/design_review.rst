@@ -228,8 +228,9 @@ named in the last column.
        static during the record; one short pair of records at tt, with the
        cells and with the stand-in, shows that the stand-in changes nothing
        but the run time.
-     - ``make spectrum-fast`` at tt, ss and ff and ``make standin-check``,
-       recorded in the verification notes
+     - ``make standin-check`` (holds, verification notes); the 4096-clock
+       records at tt, ss and ff (``make spectrum-fast``) are not on record
+       yet and stand in the pending file
    * - 26
      - The noise transfer function follows r and tau_z times the RC product,
        which spans 0.72 to 1.35 when the passives run against the
@@ -276,8 +277,10 @@ named in the last column.
      - ff joins the spectrum comparison, and the model clips each
        integrator at the OTA's measured output range (where its gain has
        halved, from the OTA range deck).
-     - The model within 3 dB of the transistor spectrum at tt, ss and ff
-       (verification notes), ``ota_range_v`` printed by the model bench
+     - ``ota_range_v`` printed by the model bench and the clip tested in
+       ``tests/test_loop_model.py``; the model against the 4096-clock
+       transistor spectrum at tt, ss and ff is not on record yet (pending
+       file)
    * - 31
      - The 4096-clock transistor spectrum at the RC-against-transistor
        crossings falls under 66 dB while every corner holds, because
@@ -286,5 +289,6 @@ named in the last column.
      - serious for the product, not a corner of the specification
      - Recorded and listed. After the specification stands, integrator 2's
        lag is to be cut or the RC product tuned.
-     - ``make spectrum-crossings`` and ``make model-crossings`` in the
-       verification notes, and a row of the pending file
+     - ``make model-crossings`` (64.10 and 66.42 dB, model) in the
+       verification notes; ``make spectrum-crossings`` not on record yet;
+       both in the pending file

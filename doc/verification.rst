@@ -178,8 +178,8 @@ kept between runs.
   input, thermal and flicker, integrated from 100 Hz to 78.125 kHz. The
   model injects it as a seeded white sequence of the same in-band power,
   held over each clock, at the input. It is an estimate, since ngspice has
-  no periodic noise analysis and the DAC's and comparator's noise is not
-  in it.
+  no periodic noise analysis, and the DAC switches', the references' and
+  the comparator's noise are not in it (the DAC resistors' are).
 - The comparator bench gives each DAC node's rise and fall, its
   mid-scale crossing after the comparator's own clock (the CLK pin's delay
   to it taken out), each node's two settled levels and the comparator's
@@ -204,9 +204,10 @@ takes about 90 seconds a corner. Its tests are in
 ``tests/test_loop_model.py``, ``tests/test_blocks.py`` and
 ``tests/test_transfer.py``.
 
-``signoff sim signoff/stedra.toml model --corner tt`` (and ss, ff) of
-26 December 2026 gave (model, parameters from the extracted OTA core in
-both integrators and the other blocks as schematics):
+The model bench of the CI run of 26 December 2026 (``signoff run
+signoff/stedra.toml``, the tt, ss and ff rows) and ``make model-crossings``
+of the same day (the other rows) gave (model, parameters from the extracted
+OTA core in both integrators and the other blocks as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +220,8 @@ both integrators and the other blocks as schematics):
      - DAC1 edges after the comparator's clock (ns)
      - Peaks x1 / y2 (V a side), OTA range (V)
    * - tt
-     - 70.79
-     - 73.14
+     - 70.76
+     - 72.82
      - 40.2
      - 16.5
      - 11.6 to 11.7
@@ -261,14 +262,25 @@ both integrators and the other blocks as schematics):
      -
      - 0.041 / 0.017, 0.116
 
-The last three rows are ``make model-crossings`` of the same day, which
-runs the model bench at ff with ``--at vdd=1.045`` and, through
+``make model-crossings`` runs the model bench at ff with ``--at vdd=1.045``
+and, through
 ``scripts/crossing.py``, with the ss and ff headers' resistor and capacitor
 files swapped. Every corner holds the specification's 66 dB with 3.1 dB or
 more. With ss devices and low R and C the model gives 64.10 dB, under
 66 dB, and with ff devices and high R and C 66.42 dB. These are the
 crossings of finding 26 of the design review, which the specification's
 corners do not hold, and they stay in the pending file.
+
+The planted fault ``c1_small`` (tests/faults/c1_small.patch, integrator
+1's capacitors drawn at a tenth of their area in the loop filter that the
+macro and the transfer bench both instance) is caught by the ``sndr`` row:
+the transfer bench reads integrator 1's gain at 6.7 to 7.0 times the
+ideal, the model clips at the OTA's range in a fifth of its clocks at tt
+and gives 32.2, 28.9 and 31.5 dB at tt, ss and ff (faults run of the CI run
+of 26 December 2026). Before the transfer bench took each transfer's sign at
+1 MHz, this fault stopped the bench with an error, because the small C1
+moves the lossy integrator's pole up to 50 kHz, near the sweep's lowest
+frequency.
 
 Model against the transistors
 -----------------------------
@@ -598,7 +610,54 @@ the INT_RUN edge at 1.5 us, the same settling, window and bins), and the
 spread of 20 later records of the same model run, since one record of a
 1-bit loop moves by several dB with any small change.
 
-SPECTRUM_TABLE
+The three corner records and the two crossing records were still running
+when these notes were written, 3 hours 5 minutes after the start (about
+2 hours 35 minutes of CPU each, shared with two CI runs), so the
+specification's 4096-clock transistor figures and the 3 dB comparison are
+not on record yet and stay in the pending file. ``make model-record`` of
+the same day gave the model's side of the comparison (model, noise off,
+parameters from the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Model, the transistor record's clocks (dB)
+     - Model, 20 later records: low, median, high (dB)
+     - Transistor record (dB)
+   * - tt
+     - 75.00
+     - 71.51, 73.27, 75.59
+     - running
+   * - ss
+     - 71.93
+     - 72.06, 72.83, 73.31
+     - running
+   * - ff
+     - 71.67
+     - 71.73, 72.67, 73.38
+     - running
+   * - ss devices, low R and C
+     - 62.91
+     - 63.04, 64.95, 65.37
+     - running
+   * - ff devices, high R and C
+     - 68.10
+     - 68.15, 69.03, 70.99
+     - running
+
+The crossing rows come from ``scripts/crossing.py model CASE --at
+clocks=4096 --at bin=7 --at settle=128``. The only transistor record on
+file for the drawn core is the 1024-clock stand-in record at tt above
+(73.6 dB, signal in bin 3). The model over that record's clocks gives
+67.82 dB, 5.8 dB below it, and 67.85 to 77.58 dB (median 70.96) over 20
+later 1024-clock records (``make model-record CORNER=tt CLOCKS=1024
+BIN=3``), so the transistor figure lies inside the model's own spread of
+short records, which is as wide as 10 dB because only bins 5 to 8 hold
+noise. That record is the faster equivalent that stands in for the
+4096-clock ones here. It leaves out ss and ff, the third and fourth
+harmonics in band, and a comparison tighter than the short record's
+scatter.
 
 Stand-in sequencer
 ~~~~~~~~~~~~~~~~~~
@@ -614,7 +673,49 @@ the cells', and, up to the first decision that differs, every DAC node
 crosses mid-scale within 0.1 ns of the other record's and both
 integrators' outputs agree within 1 mV at every clock edge.
 
-STANDIN_TEXT
+Three comparisons were made on 26 December 2026, the second and third on
+the same record with the cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Enables (ns)
+     - DAC edges (ns)
+     - Outputs (mV)
+     - Clocks alike of 329
+     - Verdict
+   * - Stand-in enables 0.3 ns after the CLK source edge, records on the
+       1 ns grid, true enables only
+     - 0.44
+     - 0.0002
+     - 2.44
+     - 40
+     - missed on the outputs
+   * - The same stand-in, every time point, complements too
+     - 0.99
+     - 0.0035
+     - 2.45
+     - 40
+     - missed on the outputs
+   * - Stand-in enables and complements at the cells' crossings
+     - 0.003
+     - 0.0041
+     - 0.21
+     - 286
+     - holds
+
+In the first two pairs the cells' enables crossed half DVDD 0.5 to 1.0 ns
+after the stand-in's (each complement later than its enable), and
+INT_RUN_N's 0.76 ns left integrator 1's output 0.44 mV apart from the first
+clock on. Integrator 2 integrated that difference to 2.45 mV by the 40th
+decision, where the records parted. The stand-in now puts each enable and
+complement where the cells put it at tt, and the third pair holds every
+tolerance for 286 clocks. Once the records part they are two draws of one
+loop. The 4096-clock records above were started with the earlier stand-in,
+whose enables differ from the cells' only at start-up, 128 clocks before
+the analysed record. A pair in between, written on a 0.1 ns grid, gave no
+figures (failure notes).
 
 Drawn OTA core
 --------------
