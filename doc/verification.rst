@@ -368,6 +368,18 @@ give its cause. The comparator's trip is read from a few hundred
 decisions, to about 1 mV, and through the resonator it moves the reading
 by under 0.0005 FS.
 
+The model and agreement benches add nine runs to CI (three model runs,
+three agreement runs at the corners and three in mismatch samples) and the
+C1 fault three more model runs. The clean-clone CI run of 26 December 2026
+(``.ci/run`` with an empty HOME) ended SIGNOFF PASS for both configurations
+in 2840 s, with its spec check at 2664 s, while the five 4096-clock
+spectrum records and a short record ran on the same eight cores; the
+longest single run, the agreement bench at tt, took 1833 s of wall time
+there. Its time on an idle machine was not measured. A first clean-clone
+run the same day, with the modulator bench's time-out still at
+20 minutes, failed on that time-out at all three corners under the same
+load, and its faults run caught all three planted faults.
+
 Crossings
 ---------
 

@@ -16,7 +16,7 @@ STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macr
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on 26 December 2026 for the present circuit, which ends SIGNOFF OPEN. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every analog row below comes from the extracted core. signoff's table calls the analog rows met on the schematic, because the macro as a whole is not drawn. The logic rows come from the sequencer's RTL in Icarus and from the sequencer routed by the kit's stock OpenROAD flow, timed with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Rows that are not met, and parts that are not built, stand in [signoff/pending](signoff/pending).
+Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on a clean clone on 26 December 2026 for the present circuit, which ends SIGNOFF PASS: every row of the specification holds at every corner, and only the two stretch rows are missed. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every analog row below comes from the extracted core. signoff's table calls the analog rows met on the schematic, because the macro as a whole is not drawn. The logic rows come from the sequencer's RTL in Icarus and from the sequencer routed by the kit's stock OpenROAD flow, timed with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Stretch rows that are missed, and runs outside CI that are not on record yet (the 4096-clock transistor spectra), stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
