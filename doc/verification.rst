@@ -622,11 +622,11 @@ the INT_RUN edge at 1.5 us, the same settling, window and bins), and the
 spread of 20 later records of the same model run, since one record of a
 1-bit loop moves by several dB with any small change.
 
-The three corner records and the two crossing records were still running
-when these notes were written, 3 hours 5 minutes after the start (about
-2 hours 35 minutes of CPU each, shared with two CI runs), so the
-specification's 4096-clock transistor figures and the 3 dB comparison are
-not on record yet and stay in the pending file. ``make model-record`` of
+The three corner records and the crossing with ff devices and high R and C
+were still running when these notes were written, 4 hours 40 minutes after
+the start (3 hours 54 minutes of CPU each, shared with two CI runs), so
+the specification's 4096-clock transistor figures and the 3 dB comparison
+at tt, ss and ff are not on record yet and stay in the pending file. ``make model-record`` of
 the same day gave the model's side of the comparison (model, noise off,
 parameters from the extracted core):
 
@@ -652,14 +652,22 @@ parameters from the extracted core):
    * - ss devices, low R and C
      - 62.91
      - 63.04, 64.95, 65.37
-     - running
+     - 63.20
    * - ff devices, high R and C
      - 68.10
      - 68.15, 69.03, 70.99
      - running
 
 The crossing rows come from ``scripts/crossing.py model CASE --at
-clocks=4096 --at bin=7 --at settle=128``. The only transistor record on
+clocks=4096 --at bin=7 --at settle=128``. The record with ss devices and
+low R and C finished at 10:35: 63.20 dB, HD2 -72.4 dBc, HD3 -76.8 dBc,
+HD4 -69.0 dBc, a floor of -83.8 dBFS a bin, and peaks of 0.091 and
+0.049 V a side on x1 and x2 (stand-in record, extracted OTA core). The
+model gives 62.91 dB over the same record, 0.3 dB below it. The crossing
+runner in memory when it started predates the change that hands the
+record's settings to the post, so its post stopped on SIGNOFF_CLOCKS; the
+figures are from ``benches/spectrum_post.py`` rerun on its record with
+SIGNOFF_CLOCKS=4096, SIGNOFF_BIN=7 and SIGNOFF_SETTLE=128. The only transistor record on
 file for the drawn core is the 1024-clock stand-in record at tt above
 (73.6 dB, signal in bin 3). The model over that record's clocks gives
 67.82 dB, 5.8 dB below it, and 67.85 to 77.58 dB (median 70.96) over 20
