@@ -622,11 +622,14 @@ the INT_RUN edge at 1.5 us, the same settling, window and bins), and the
 spread of 20 later records of the same model run, since one record of a
 1-bit loop moves by several dB with any small change.
 
-The three corner records and the crossing with ff devices and high R and C
-were still running when these notes were written, 4 hours 40 minutes after
-the start (3 hours 54 minutes of CPU each, shared with two CI runs), so
-the specification's 4096-clock transistor figures and the 3 dB comparison
-at tt, ss and ff are not on record yet and stay in the pending file. ``make model-record`` of
+The ff record finished at 10:58: 70.50 dB, HD2 -84.5 dBc, HD3 -90.3 dBc,
+HD4 -77.5 dBc, a floor of -91.1 dBFS a bin and peaks of 0.063 and 0.024 V
+a side (stand-in record, extracted OTA core), 1.2 dB below the model's
+71.67 dB over the same clocks, so ff holds the 3 dB comparison. The tt and
+ss records and the crossing with ff devices and high R and C were still
+running then, after 3 hours 59 minutes of CPU each shared with two CI
+runs, so the tt and ss figures and their comparison are not on record yet
+and stay in the pending file. ``make model-record`` of
 the same day gave the model's side of the comparison (model, noise off,
 parameters from the extracted core):
 
@@ -648,7 +651,7 @@ parameters from the extracted core):
    * - ff
      - 71.67
      - 71.73, 72.67, 73.38
-     - running
+     - 70.50
    * - ss devices, low R and C
      - 62.91
      - 63.04, 64.95, 65.37

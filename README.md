@@ -53,7 +53,7 @@ The OTA rows also hold over ten mismatch samples at tt (gain from 37.4 dB, UGBW 
 
 The SNDR rows are judged on the loop model (stedra/model.py), a state-space simulation of both integrators, the direct path Rz with Cz and the resonator, advanced exactly over each clock in segments split at each DAC node's own edge. The `model` bench (benches/model_run.py) runs three block decks at its corner through signoff's header and cells and takes every parameter from them: the RC product, each integrator's gain and integrator 2's lag in place, the resonator's gain, each OTA's gain in place and offset (transfer bench), each DAC node's levels and its rise and fall after the comparator's clock and the comparator's trip (comparator bench), and the OTA's output range (OTA range deck), at which the model clips. The noise estimate is the input-referred noise of both integrators and the resonator from `.noise` (thermal and flicker, 40 uV rms in band at tt), injected as a seeded sequence. With it the model gives 70.76, 69.18 and 71.14 dB at tt, ss and ff, and 72.82, 71.20 and 73.34 dB without it (model, -6 dBFS sine at 30.4 kHz over 65536 clocks). At the crossings of passives against transistors, which the specification's corners do not hold, it gives 64.10 dB with ss devices and low R and C and 66.42 dB with ff devices and high R and C (`make model-crossings`), a row of the pending list. The `agreement` bench runs the transistor modulator and the model at +0.5 FS, with every figure that depends on the mismatch sample taken from the transistor run itself, and the two sinc2 readings agree within 0.0034 FS at every corner and 0.0020 FS in three mismatch samples.
 
-The 4096-clock transistor spectra on the drawn core at tt, ss and ff, with the stand-in sequencer (`make spectrum-fast CLOCKS=4096 BIN=7`, about four hours each), were still running when this was written, so the specification's transistor spectrum and the model's 3 dB comparison with it stand in the pending list. The same record with ss devices and low R and C gave 63.20 dB, 0.3 dB above the model's 62.91 dB over the same clocks. The only transistor record on file for the drawn core is the 1024-clock stand-in record at tt, 73.6 dB, inside the 67.9 to 77.6 dB that the model gives over 20 records of that length. A short pair of records at tt shows that the stand-in, whose enables switch where the cells' do, changes nothing but the run time: DAC edges within 4 ps and integrator outputs within 0.21 mV until the records' decisions part (`make standin-check`).
+The 4096-clock transistor spectrum on the drawn core with the stand-in sequencer (`make spectrum-fast CLOCKS=4096 BIN=7`, about four hours a corner) gives 70.50 dB at ff, 1.2 dB below the model's 71.67 dB over the same clocks; the tt and ss records were still running when this was written, so they and their comparison stand in the pending list. The same record with ss devices and low R and C gave 63.20 dB, 0.3 dB above the model's 62.91 dB over the same clocks. The only transistor record on file for the drawn core is the 1024-clock stand-in record at tt, 73.6 dB, inside the 67.9 to 77.6 dB that the model gives over 20 records of that length. A short pair of records at tt shows that the stand-in, whose enables switch where the cells' do, changes nothing but the run time: DAC edges within 4 ps and integrator outputs within 0.21 mV until the records' decisions part (`make standin-check`).
 
 `make spectrum CORNER=tt` runs the transistor macro with a -6 dBFS sine and prints its SNDR, in-band harmonics and noise floor (4096 clocks, five to six hours on one ngspice thread; `CLOCKS=1024 BIN=3` is the short record), `make spectrum-fast` runs the same record with a stand-in for the sequencer's standard cells (about four and a half hours for 4096 clocks), `make model-record` prints the model's figure for the same record, `make standin-check` compares a short record with the cells and with the stand-in, and `make spectrum-accuracy` repeats the short record at tighter tolerances. `make crossings`, `make model-crossings` and `make spectrum-crossings` run the block benches, the model and the stand-in record at the supply and passive crossings. Their figures are in doc/verification.rst.
 
