@@ -49,14 +49,19 @@ def test_crossings_interpolate_and_tell_edges_apart():
         crossings(time, signal, 0.5, "both")
 
 
-def test_bits_read_one_edge_later():
-    period = 100e-9
+def _clocked_dout(period=100e-9):
+    """30 clocks, with DOUT taking the value of period k at the falling edge inside period k."""
     time = np.arange(0, 30 * period, 1e-9)
     clock = ((time % period) < period / 2).astype(float) * 1.8
-    # DOUT takes the value of period k at the falling edge inside period k
     pattern = np.arange(30) % 3 == 0
     k = np.floor((time - period / 2) / period).astype(int)
     dout = np.where(k >= 0, pattern[np.clip(k, 0, 29)], 0) * 1.8
+    return time, clock, pattern, dout
+
+
+def test_bits_read_one_edge_later():
+    period = 100e-9
+    time, clock, pattern, dout = _clocked_dout(period)
     bits, edges = bits_after(time, clock, dout, start=0.5 * period, count=10, threshold=0.9)
     assert list(bits) == [int(x) for x in pattern[1:11]]
     assert edges[0] == pytest.approx(period, abs=1e-9)
@@ -64,11 +69,7 @@ def test_bits_read_one_edge_later():
 
 def test_bits_after_release_start_at_the_edge_after_int_run():
     period = 100e-9
-    time = np.arange(0, 30 * period, 1e-9)
-    clock = ((time % period) < period / 2).astype(float) * 1.8
-    pattern = np.arange(30) % 3 == 0
-    k = np.floor((time - period / 2) / period).astype(int)
-    dout = np.where(k >= 0, pattern[np.clip(k, 0, 29)], 0) * 1.8
+    time, clock, pattern, dout = _clocked_dout(period)
     int_run = np.where(time > 4.3 * period, 1.8, 0.0)
     bits, edges = bits_after_release(time, clock, int_run, dout, 10)
     assert list(bits) == [int(x) for x in pattern[5:15]]
