@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
 .PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast \
-	spectrum-accuracy spectrum-crossings standin-check crossings model-record model-crossings signoff pending flow clean
+	spectrum-accuracy spectrum-crossings standin-check crossings incm-sweep model-record model-crossings signoff \
+	pending flow clean
 
 all: sequencer layout
 
@@ -105,6 +106,14 @@ crossings: sequencer
 			$(PYTHON) scripts/crossing.py $$bench $$case || status=1; \
 		done; \
 	done; exit $$status
+
+# INPUT COMMON MODE
+# The wake-up with the input common mode 50 to 100 mV either side of VCM, beyond the 25 mV
+# that the wakeup_input_cm row holds. Outside CI.
+INCM ?= 0.45,0.475,0.5,0.6,0.625,0.65
+
+incm-sweep: sequencer layout
+	$(SIGNOFF) sim signoff/stedra.toml wakeup_incm --samples 0 --at incm=$(INCM) --out build/incm-sweep
 
 # LOOP MODEL ON THE TRANSISTOR SPECTRUM'S RECORD
 # The model without noise over the record that make spectrum takes at CORNER, for the comparison.

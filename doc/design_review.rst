@@ -8,10 +8,11 @@ it. A second reading of the plan added the retiming case, and the review of
 the first circuit added cases 12 to 24, whose figures come from that review's
 own runs of the first circuit (schematic) and of the ideal loop (model). The
 review of the schematic after the corners were closed added cases 25 and 26,
-and a reading of the work that followed from it added cases 27 to 31. The
-figures in the failing-case column are estimates from that analysis, not
-results of a simulation run; the runs and tests that now cover each case are
-named in the last column.
+and a reading of the work that followed from it added cases 27 to 31. A
+reading of the documents against the benches added case 32. The figures in the
+failing-case column are estimates from that analysis, not results of a
+simulation run; the runs and tests that now cover each case are named in the
+last column.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +293,10 @@ named in the last column.
      - ``make model-crossings`` (64.10 and 66.42 dB, model) in the
        verification notes; ``make spectrum-crossings`` not on record yet;
        both in the pending file
+   * - 32
+     - No document gave the input common-mode range or PD's state at
+       power-up, and a guess at either could miss the wake-up row.
+     - serious
+     - A table of operating conditions ahead of the results.
+     - ``wakeup_input_cm`` row, ``make incm-sweep``, the sequencer's reset
+       test

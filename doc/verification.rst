@@ -443,6 +443,57 @@ phase margin was 53.3 degrees and wake-up took 2.15 us. The strobe that
 follows the transistors and the CM integrator's changes (failure notes)
 removed all four.
 
+Input common mode
+-----------------
+
+The ``wakeup_input_cm`` row holds the wake-up with the input common mode 25
+mV either side of VCM, the range of the macro's operating conditions. ``make
+incm-sweep`` runs the same bench (zero differential input, 6 us record) at
+50, 75 and 100 mV either side of VCM at tt, ss and ff, with the extracted
+core in both integrators (27 December 2026). Each cell gives the wake-up in
+us and integrator 1's output common mode against VCM at the end of the
+record in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode (V)
+     - tt
+     - ss
+     - ff
+   * - 0.450
+     - 1.57, -0.37
+     - 2.90, 4.81
+     - 1.57, -0.39
+   * - 0.475
+     - 1.57, -0.40
+     - 2.50, 1.86
+     - 1.57, -0.40
+   * - 0.500
+     - 1.57, -0.46
+     - 1.57, 0.32
+     - 1.57, -0.38
+   * - 0.600
+     - 1.57, -0.57
+     - not settled, -10.27
+     - 1.57, -0.45
+   * - 0.625
+     - 1.57, -0.60
+     - not settled, -17.49
+     - 1.57, -0.46
+   * - 0.650
+     - 1.57, -1.31
+     - not settled, -24.34
+     - 1.57, -0.48
+
+At tt and ff every point holds the row. At ss the row still holds 50 mV
+below VCM, and integrator 1's common mode enters the 10 mV band late further
+down (2.50 and 2.90 us). Above VCM at ss it settles outside the band, so the
+wake-up measurement finds no settling within the record and the make target
+exits with an error. Integrator 2's common mode ends within 0.6 mV of VCM at
+every point. We have not traced why ss alone moves, so the input range stays
+at the 25 mV that CI checks.
+
 Transistor spectrum
 -------------------
 

@@ -14,6 +14,24 @@ STEDRA is a power-gated, second-order continuous-time delta-sigma modulator macr
  IBIAS ─► CVB bias ─► VBP, VBN (clamp gates) ─► both OTAs        PD ─► sequencer ─► BIAS_EN, CM_EN, INT_RUN, CMP_EN
 ```
 
+## Operating conditions
+
+The results below hold under these conditions, which the macro's benches apply.
+
+| Condition | Value |
+|---|---|
+| AVDD | 1.045 to 1.155 V, 1.1 V typical |
+| DVDD | 1.60 to 1.95 V, 1.8 V typical |
+| Temperature | 0 to 70 C |
+| CLK | 10 MHz, 50 % duty, on DVDD |
+| VREFP, VREFN | 0.85 V and 0.25 V, so full scale is ±0.6 V differential |
+| VCM | 0.55 V |
+| IBIAS | 2 uA into the pin, from a source that tolerates the pin being cut in power-down |
+| Input common mode | within 25 mV of VCM |
+| PD | high while AVDD and DVDD come up. READY and the wake-up time count from PD's falling edge |
+
+The benches hold the references and VCM fixed over AVDD, drive VREFP and VREFN through 20 Ohm and VCM through 1 kOhm, and source IBIAS from a PMOS mirror on a 1.8 V rail. A -6 dBFS sine is 0.3 V peak differential, and a narrower reference span lowers the SNR with the full scale. Further from VCM the wake-up row can be missed at ss. With the input 75 mV below VCM the wake-up takes 2.50 us, and 50 mV above VCM integrator 1's output common mode settles 10.3 mV low (`make incm-sweep`, extracted core). The sequencer has no power-on reset and PD clears its flip-flops asynchronously, so with PD low while the supplies come up, READY can rise before the bias has settled.
+
 ## Results
 
 Every figure below comes from the `signoff run signoff/stedra.toml` that CI made on a clean clone on 26 December 2026 for the present circuit, which ends SIGNOFF PASS: every row of the specification holds at every corner, and only the two stretch rows are missed. Both integrators run the extracted OTA core (Magic, capacitance only, with the well junctions of ota_wells), and the other blocks run as schematics (transistor level, kit models, junction areas and estimated wire loads), so every analog row below comes from the extracted core. signoff's table calls the analog rows met on the schematic, because the macro as a whole is not drawn. The logic rows come from the sequencer's RTL in Icarus and from the sequencer routed by the kit's stock OpenROAD flow, timed with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty. Each row gives the worst value over the corners it names (tt is 1.1 V and 27 C, ss is 1.045 V and 0 C with high R and C, ff is 1.155 V and 70 C with low R and C) and where it occurred. Stretch rows that are missed, and runs outside CI that are not on record yet (the 4096-clock transistor spectra), stand in [signoff/pending](signoff/pending).
