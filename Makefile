@@ -3,6 +3,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ     := build/sequencer
 
+# Every simulation of the macro's configuration needs the sequencer's cell netlist and the drawn
+# OTA core's GDS, which signoff extracts.
+MACRO   := sequencer layout
+
 .PHONY: all sequencer layout layout-png test modulator-tt loop-sqnr loop-sweep transfer spectrum spectrum-fast \
 	spectrum-accuracy spectrum-crossings standin-check crossings incm-sweep model-record model-crossings signoff \
 	pending flow clean
@@ -46,7 +50,7 @@ test: sequencer
 	$(PYTHON) -m pytest -q tests
 
 # TRANSISTOR MODULATOR AT TT
-modulator-tt: sequencer
+modulator-tt: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml modulator --corner tt
 
 # TRANSISTOR SPECTRUM
@@ -59,20 +63,20 @@ RTOL   ?= 1e-5
 TMAX   ?= 0.5n
 SUFFIX ?=
 
-spectrum: sequencer
+spectrum: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml spectrum --corner $(CORNER) --samples 0 \
 		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
 		--out build/spectrum/$(CORNER)-$(CLOCKS)$(SUFFIX)
 
 # Diagnostic: the same record with ideal sources and one XSPICE flip-flop in place of the
 # sequencer's standard cells, about five times faster.
-spectrum-fast:
+spectrum-fast: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml spectrum_fast --corner $(CORNER) --samples 0 \
 		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) \
 		--out build/spectrum-fast/$(CORNER)-$(CLOCKS)$(SUFFIX)
 
 # The stand-in record at the two RC-against-transistor crossings, from the ss and ff records.
-spectrum-crossings:
+spectrum-crossings: $(MACRO)
 	@status=0; for case in ss_low_rc ff_high_rc; do \
 		$(PYTHON) scripts/crossing.py spectrum_fast $$case --at clocks=$(CLOCKS) --at bin=$(BIN) \
 			--at settle=$(SETTLE) --at rtol=$(RTOL) --at tmax=$(TMAX) || status=1; \
@@ -81,7 +85,7 @@ spectrum-crossings:
 # A short record with the sequencer's cells and one with the stand-in at tt, compared.
 STANDIN_AT := --at clocks=300 --at bin=1 --at settle=20 --at rtol=1e-5 --at tmax=0.5n --at detail=1
 
-standin-check: sequencer
+standin-check: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml record_cells --corner tt --samples 0 $(STANDIN_AT) \
 		--out build/standin-check/record_cells & \
 	$(SIGNOFF) sim signoff/stedra.toml record_standin --corner tt --samples 0 $(STANDIN_AT) \
@@ -89,7 +93,7 @@ standin-check: sequencer
 	$(PYTHON) scripts/standin_check.py build/standin-check/record_cells build/standin-check/record_standin
 
 # The short record at the bench's tolerances and at tighter ones, which must agree within 1 dB.
-spectrum-accuracy: sequencer
+spectrum-accuracy: $(MACRO)
 	$(MAKE) spectrum CLOCKS=1024 BIN=3
 	$(MAKE) spectrum CLOCKS=1024 BIN=3 RTOL=5e-6 TMAX=0.25n SUFFIX=-tight
 
@@ -98,7 +102,7 @@ spectrum-accuracy: sequencer
 # against the transistors. Outside CI.
 CROSSING_BENCHES ?= ota stability comparator wakeup modulator
 
-crossings: sequencer
+crossings: $(MACRO)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim signoff/stedra.toml $$bench --corner ff --samples 0 --at vdd=1.045 \
 			--out build/crossing/$$bench-ff_low_supply || status=1; \
@@ -112,19 +116,19 @@ crossings: sequencer
 # that the wakeup_input_cm row holds. Outside CI.
 INCM ?= 0.45,0.475,0.5,0.6,0.625,0.65
 
-incm-sweep: sequencer layout
+incm-sweep: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml wakeup_incm --samples 0 --at incm=$(INCM) --out build/incm-sweep
 
 # LOOP MODEL ON THE TRANSISTOR SPECTRUM'S RECORD
 # The model without noise over the record that make spectrum takes at CORNER, for the comparison.
-model-record:
+model-record: $(MACRO)
 	$(SIGNOFF) sim signoff/stedra.toml model --corner $(CORNER) --samples 0 \
 		--at clocks=$(CLOCKS) --at bin=$(BIN) --at settle=$(SETTLE) --out build/model-record/$(CORNER)-$(CLOCKS)
 
 # LOOP MODEL AT THE CROSSINGS
 # The model bench with noise at ff with the supply at its low end, and with the passives against
 # the transistors. Outside CI.
-model-crossings:
+model-crossings: $(MACRO)
 	@status=0; \
 	$(SIGNOFF) sim signoff/stedra.toml model --corner ff --samples 0 --at vdd=1.045 \
 		--out build/model-crossing/model-ff_low_supply || status=1; \
@@ -135,7 +139,7 @@ model-crossings:
 # INTEGRATOR TRANSFERS
 # Each integrator's gain and integrator 2's delay in place against the ideal integrators, at the
 # corners and the crossings, which the loop model's cases carry. Outside CI.
-transfer:
+transfer: $(MACRO)
 	@status=0; for corner in tt ss ff; do \
 		$(SIGNOFF) sim signoff/stedra.toml transfer --corner $$corner --samples 0 \
 			--out build/transfer/$$corner || status=1; \
@@ -153,7 +157,7 @@ loop-sweep:
 	$(PYTHON) -m stedra.model sweep
 
 # SIGN-OFF
-signoff: sequencer layout
+signoff: $(MACRO)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
